@@ -1,0 +1,33 @@
+* Iwami-Sigma power while converting 0.5 FS, then with the clock stopped
+
+.include benches/whole_circuit.inc
+
+* the clock stops low in cycle 80, so cycles 84 to 88 give the static part
+.param clock_stop = {80.75*period}
+
+BINP  INPS  0 V = {0.5 + 0.25/vdd}*v(SUP)
+BINN  INNS  0 V = {0.5 - 0.25/vdd}*v(SUP)
+RINP  INPS  INP 200
+RINN  INNS  INN 200
+VTEST TEST  0 0
+
+.control
+save v(sup) i(vsup) v(refps) i(brefp) v(refns) i(brefn) v(vcms) i(bvcm) v(ibias)
+tran 2n 34.375u
+let psup = -v(sup)*i(vsup)
+let pref = -v(refps)*i(brefp) - v(refns)*i(brefn) - v(vcms)*i(bvcm)
+let pbias = 10u*v(ibias)
+meas tran supply_w    avg psup  from=18.75u to=31.25u
+meas tran static_w    avg psup  from=32.8125u to=34.375u
+meas tran reference_w avg pref  from=18.75u to=31.25u
+meas tran bias_w      avg pbias from=18.75u to=31.25u
+let supply_uw = supply_w*1e6
+let static_uw = static_w*1e6
+let switching_uw = (supply_w - static_w)*1e6
+let reference_uw = reference_w*1e6
+let bias_uw = bias_w*1e6
+let total_uw = (supply_w + reference_w + bias_w)*1e6
+print supply_uw static_uw switching_uw reference_uw bias_uw total_uw
+.endc
+
+.end

@@ -1,0 +1,53 @@
+* ------------------------------------------------------------------------------
+* whole_circuit.inc    Supplies, clock, reset and loads of whole-circuit runs
+* ------------------------------------------------------------------------------
+
+.include design/integrator1.sp
+.include design/integrator2.sp
+.include design/modulator.sp
+
+.param period  = 390.625n
+.param ramp    = 2u
+.param release = {32.25*period}
+.param clock_stop = 1
+
+* ------------------------------------------------------------------------------
+* Supply and bench references, ramped together
+* ------------------------------------------------------------------------------
+
+VSUP  SUP   0 PWL(0 0 {ramp} {vdd})
+RSUP  SUP   VDD 1
+BREFP REFPS 0 V = {0.5 + 0.5/vdd}*v(SUP)
+BREFN REFNS 0 V = {0.5 - 0.5/vdd}*v(SUP)
+BVCM  VCMS  0 V = 0.5*v(SUP)
+RREFP REFPS VREFP 10
+RREFN REFNS VREFN 10
+RVCM  VCMS  VCM 100
+
+* Bias current into the IP, with the source's own shunt resistance
+IBIAS 0 IBS PWL(0 0 {ramp} 10u)
+RIBS  IBS 0 10meg
+RIB   IBS IBIAS 1k
+
+* ------------------------------------------------------------------------------
+* Clock and reset
+* ------------------------------------------------------------------------------
+
+VCK   CK01 0 PULSE(0 1 0 1n 1n {period/2-1n} {period})
+BCLK  CLKS 0 V = v(CK01)*v(SUP)*u({clock_stop}-time)
+RCLK  CLKS CLK 50
+VRST  RS01 0 PWL(0 0 {release} 0 {release+1n} 1)
+BRST  RSTS 0 V = v(RS01)*v(SUP)
+RRST  RSTS RST_N 50
+
+* ------------------------------------------------------------------------------
+* Modulator and pin loads
+* ------------------------------------------------------------------------------
+
+XMOD  VDD 0 INP INN VREFP VREFN VCM IBIAS CLK RST_N TEST BS DONE FAIL modulator
+RBS   BS BSL 100
+CBS   BSL 0 2p
+RDONE DONE DONEL 100
+CDONE DONEL 0 2p
+RFAIL FAIL FAILL 100
+CFAIL FAILL 0 2p
