@@ -28,8 +28,8 @@ RRST  RSTS RST_N 50
 * x = +0.9 FS with v = -1, then -0.9 FS with v = +1: steps of 0.475 FS each way
 VXIN  XIN 0 PWL(0 0.9 {8.75*period} 0.9 {8.75*period+1n} -0.9 {9.75*period} -0.9 {9.75*period+1n} 0.9
 + {10.75*period} 0.9 {10.75*period+1n} -0.9)
-BINP  INPS  0 V = (0.5 + 0.45*v(XIN)/{vdd})*v(SUP)
-BINN  INNS  0 V = (0.5 - 0.45*v(XIN)/{vdd})*v(SUP)
+BINP  INPS  0 V = (0.5 + 0.5*v(XIN)/{vdd})*v(SUP)
+BINN  INNS  0 V = (0.5 - 0.5*v(XIN)/{vdd})*v(SUP)
 RINP  INPS  INP 200
 RINN  INNS  INN 200
 VBIT  BIT01 0 PWL(0 0 {9.1*period} 0 {9.1*period+1n} 1 {10.1*period} 1 {10.1*period+1n} 0
@@ -61,13 +61,13 @@ meas tran sumn_min min v(xint1.sumn) from=2u to=4.9u
 meas tran bpp_min  min v(xint1.bpp)  from=2u to=4.9u
 meas tran bpn_min  min v(xint1.bpn)  from=2u to=4.9u
 let vsum_min_v = sump_min
-if sumn_min < vsum_min_v
+if sumn_min lt vsum_min_v
   let vsum_min_v = sumn_min
 end
-if bpp_min < vsum_min_v
+if bpp_min lt vsum_min_v
   let vsum_min_v = bpp_min
 end
-if bpn_min < vsum_min_v
+if bpn_min lt vsum_min_v
   let vsum_min_v = bpn_min
 end
 print vsum_min_v

@@ -15,7 +15,7 @@ tran 2n 125u
 meas tran done_end find v(done) at=124.9u
 meas tran fail_end find v(fail) at=124.9u
 meas tran vdd_end  find v(vdd)  at=124.9u
-let test_pass = (done_end > vdd_end/2) & (fail_end < vdd_end/2)
+let test_pass = (done_end gt vdd_end/2) and (fail_end lt vdd_end/2)
 print test_pass
 let bs = v(bs)
 set wr_singlescale

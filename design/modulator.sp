@@ -20,11 +20,12 @@ XCMP  VDD VSS Y2P Y2N P1E RST_N V VB BS IB3 comparator
 * Test sequencer
 * ------------------------------------------------------------------------------
 
-* The sequencer runs in Icarus through d_cosim, with bridges at the CMOS thresholds.
+* The input bridges switch at one threshold. With two, the logic sees an
+* unknown level on every edge, and Verilog takes 1-x-0 as two falling edges.
 ASEQIN [CLK RST_N TEST V] [DCLK DRST DTEST DBIT] seqin
 ASEQ   [DCLK DRST DTEST DBIT] [DTLVL DDONE DFAIL] seq
 ASEQOUT [DTLVL DDONE DFAIL] [TLVLD DONED FAILD] seqout
-.model seqin  adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
+.model seqin  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model seq    d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_sequencer.vvp"])
 

@@ -31,10 +31,11 @@ VTEST TEST 0 0
 
 .control
 save {vectors}
-tran 2n {stop}
+tran 5n {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt {vectors}
+rusage all
 .endc
 .end
 """

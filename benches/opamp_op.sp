@@ -1,0 +1,172 @@
+Iwami-Sigma op-amp operating point
+* ------------------------------------------------------------------------------
+* opamp_op.sp    Operating point, DC gain and supply of ota1 and ota2
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Fixture
+* ------------------------------------------------------------------------------
+
+* Each op-amp sits in its integrating network with the clocks held in phase 2.
+* DC feedback through 1 TH sets the summing nodes to 0.6 V, and a DC servo
+* through 1 TH on cmgate stands in for the refresh charge, which sets the output
+* common mode to VCM in operation. The open-loop gain is taken at 10 Hz, with the
+* loop broken at the op-amp gates and driven through 1 uF.
+
+.subckt fixture_ota1 cint=2p csample=0.5p cload=50f
+* Supply, bias and static clocks
+VSUP  sup     0       {vdd}
+RSUP  sup     supply  1
+IIB   ibsink  0       2.5u
+RIB   IB      ibsink  10k
+VVCM  vcmsrc  0       {vdd/2}
+RVCM  vcmsrc  VCM     1k
+VP1   p1src   0       0
+VP1B  p1bsrc  0       {vdd}
+VP2   p2src   0       {vdd}
+VP2B  p2bsrc  0       0
+RP1   p1src   P1      1k
+RP1B  p1bsrc  P1B     1k
+RP2   p2src   P2      1k
+RP2B  p2bsrc  P2B     1k
+XDUT  supply 0 gatep gaten OUTP OUTN VCM IB P1 P1B P2 P2B ota1
+
+* Integrator network and loads
+CINTP sumn    OUTP    {cint}
+CINTN sump    OUTN    {cint}
+CSP   sump    0       {csample}
+CSN   sumn    0       {csample}
+CLP   OUTP    0       {cload}
+CLN   OUTN    0       {cload}
+
+* DC feedback and loop break
+VSHP  OUTP    dcn     {vdd/2 - 0.6}
+VSHN  OUTN    dcp     {vdd/2 - 0.6}
+LDCP  dcp     sump    1T
+LDCN  dcn     sumn    1T
+LBKP  sump    gatep   1T
+LBKN  sumn    gaten   1T
+CJP   gatep   injp    1u
+CJN   gaten   injn    1u
+VJP   injp    0       DC 0 AC 0.5
+VJN   injn    0       DC 0 AC -0.5
+
+* Common-mode servo
+BCM   servo   0       V = max(0, min({vdd}, v(IB) + 20*((v(OUTP) + v(OUTN))/2 - v(VCM))))
+LCM   servo   xdut.cmgate 1T
+.ends fixture_ota1
+
+* Same fixture with the second integrator's network
+.subckt fixture_ota2 cint=0.5p csample=0.375p cload=60f
+* Supply, bias and static clocks
+VSUP  sup     0       {vdd}
+RSUP  sup     supply  1
+IIB   ibsink  0       2.5u
+RIB   IB      ibsink  10k
+VVCM  vcmsrc  0       {vdd/2}
+RVCM  vcmsrc  VCM     1k
+VP1   p1src   0       0
+VP1B  p1bsrc  0       {vdd}
+VP2   p2src   0       {vdd}
+VP2B  p2bsrc  0       0
+RP1   p1src   P1      1k
+RP1B  p1bsrc  P1B     1k
+RP2   p2src   P2      1k
+RP2B  p2bsrc  P2B     1k
+XDUT  supply 0 gatep gaten OUTP OUTN VCM IB P1 P1B P2 P2B ota2
+
+* Integrator network and loads
+CINTP sumn    OUTP    {cint}
+CINTN sump    OUTN    {cint}
+CSP   sump    0       {csample}
+CSN   sumn    0       {csample}
+CLP   OUTP    0       {cload}
+CLN   OUTN    0       {cload}
+
+* DC feedback and loop break
+VSHP  OUTP    dcn     {vdd/2 - 0.6}
+VSHN  OUTN    dcp     {vdd/2 - 0.6}
+LDCP  dcp     sump    1T
+LDCN  dcn     sumn    1T
+LBKP  sump    gatep   1T
+LBKN  sumn    gaten   1T
+CJP   gatep   injp    1u
+CJN   gaten   injn    1u
+VJP   injp    0       DC 0 AC 0.5
+VJN   injn    0       DC 0 AC -0.5
+
+* Common-mode servo
+BCM   servo   0       V = max(0, min({vdd}, v(IB) + 20*((v(OUTP) + v(OUTN))/2 - v(VCM))))
+LCM   servo   xdut.cmgate 1T
+.ends fixture_ota2
+
+* ------------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------------
+
+X1 fixture_ota1
+X2 fixture_ota2
+
+.nodeset v(x1.ib)={vdd-0.9} v(x2.ib)={vdd-0.9}
+
+
+.control
+op
+
+* Devices that must stay saturated, with their models
+set pdevices = ( xmb xmt xmlp xmln xm7p xm7n )
+set ldevices = ( xm1p xm1n )
+set ndevices = ( xmdp xmdn xmxp xmxn xm6p xm6n )
+
+foreach opamp 1 2
+  let supply_ua = -1e6*i(v.x{$opamp}.vsup)
+  let outcm = (v(x{$opamp}.outp) + v(x{$opamp}.outn))/2 - v(x{$opamp}.vcm)
+  let incm = (v(x{$opamp}.gatep) + v(x{$opamp}.gaten))/2 - 0.6
+  let margin = 10
+  foreach device $pdevices
+    let vds = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
+    let vdsat = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+    let spare = (vds - vdsat)*vdsat/abs(vdsat)
+    if spare < margin
+      let margin = spare
+    end
+  end
+  foreach device $ldevices
+    let vds = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]
+    let vdsat = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let spare = (vds - vdsat)*vdsat/abs(vdsat)
+    if spare < margin
+      let margin = spare
+    end
+  end
+  foreach device $ndevices
+    let vds = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]
+    let vdsat = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+    let spare = (vds - vdsat)*vdsat/abs(vdsat)
+    if spare < margin
+      let margin = spare
+    end
+  end
+  let valid{$opamp} = 0
+  if abs(outcm) < 0.01 & abs(incm) < 0.01
+    let valid{$opamp} = 1
+    echo "ota$opamp"
+    echo "vds_margin_min_v = $&margin"
+    echo "supply_ua = $&supply_ua"
+  end
+end
+
+* Open-loop gain
+ac lin 1 10 10
+foreach opamp 1 2
+  let gain = (v(x{$opamp}.outp) - v(x{$opamp}.outn))/(v(x{$opamp}.gatep) - v(x{$opamp}.gaten))
+  let a0_db = db(gain)
+  let valid = op1.valid{$opamp}
+  if valid > 0
+    echo "ota$opamp"
+    echo "a0_db = $&a0_db"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# test_benches.py    Post scripts and the modulator command on bad input
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from iwami_sigma import PERIOD, modulator_bench, startup, testmode
+from iwami_sigma.speed import cpu_seconds
+
+from test_bitstream import square_table
+
+
+def test_testmode_counts_each_window(tmp_path, table_writer, capsys):
+    pattern = [1] * 320
+    pattern[48:176] = [1, 1, 0, 1] * 32 + [0] * 0
+    pattern[192:320] = [1, 0, 0, 0] * 32
+    table_writer(tmp_path / "testmode.txt", square_table(pattern))
+    assert testmode.main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 0
+    printed = capsys.readouterr().out
+    assert "count_high = 96" in printed
+    assert "count_low = 32" in printed
+
+
+def test_testmode_short_run_fails(tmp_path, table_writer):
+    table_writer(tmp_path / "testmode.txt", square_table([1, 0], cycles=200))
+    assert testmode.main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_startup_reads_common_modes(tmp_path, table_writer, capsys):
+    time = np.linspace(0, 40 * PERIOD, 4001)
+    settled = time > 20.5 * PERIOD
+    vcm = np.full_like(time, 0.9)
+    table = {"time": time, "vcm": vcm,
+             "y1p": np.where(settled, 1.1, 1.3), "y1n": np.where(settled, 0.7, 0.9),
+             "y2p": vcm, "y2n": vcm}
+    table_writer(tmp_path / "startup.txt", table)
+    assert startup.main(["--dir", str(tmp_path)]) == 0
+    assert "settle_cycles = 15" in capsys.readouterr().out
+    del table["y2n"]
+    table_writer(tmp_path / "startup.txt", table)
+    assert startup.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_modulator_without_input_or_settings_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VIN_FS", raising=False)
+    assert modulator_bench.main() != 0
+    monkeypatch.setenv("SIGNOFF_VIN_FS", "0.5")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert modulator_bench.main() != 0
+
+
+def test_cpu_time_from_log():
+    assert cpu_seconds("x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
+    with pytest.raises(Exception):
+        cpu_seconds("nothing here")
