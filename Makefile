@@ -8,13 +8,27 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl test pytest signoff speed clean
+.PHONY: all rtl stress test pytest signoff speed clean
 
 # Typical-corner modulator bench
-all: rtl
+all: rtl stress
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 rtl: $(SEQUENCER)
+
+# Stress bench: time-step marker and the terminals of every device
+STRESS := build/stress/edges.inc build/stress/save.inc
+
+stress: $(STRESS)
+
+build/stress/edges.inc: iwami_sigma/edges.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m iwami_sigma.edges > $@
+
+build/stress/save.inc: $(wildcard design/*.sp) benches/whole_circuit.inc iwami_sigma/netlist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m iwami_sigma.netlist $(filter-out design/integrator% design/modulator.sp,$(wildcard design/*.sp)) benches/whole_circuit.inc > $@.part
+	mv $@.part $@
 
 $(SEQUENCER): rtl/test_sequencer.sv
 	mkdir -p $(dir $@)
@@ -29,7 +43,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl stress
 	@for config in $(CONFIGS); do \
 		echo "---- $(SIGNOFF) run $$config ----"; \
 		$(SIGNOFF) run $$config || exit 1; \

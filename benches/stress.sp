@@ -1,7 +1,8 @@
 * Iwami-Sigma device voltages through power-up, FS steps and test mode
 
 .include benches/whole_circuit.inc
-.include benches/stress_edges.inc
+.include build/stress/edges.inc
+.include build/stress/save.inc
 
 * input in FS: +1 from cycle 32, -1 from 40, 0 from 48
 VXIN  XIN 0 PWL(0 0 {32.25*period} 0 {32.25*period+1n} 1 {40.75*period} 1 {40.75*period+1n} -1

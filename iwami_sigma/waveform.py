@@ -60,18 +60,22 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such raw file")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise MeasurementError(f"{path}: no binary section")
-    header = blob[:marker].decode(errors="replace").splitlines()
+    with open(path, "rb") as handle:
+        head = b""
+        while b"Binary:\n" not in head:
+            more = handle.read(1 << 20)
+            if not more:
+                raise MeasurementError(f"{path}: no binary section")
+            head += more
+    marker = head.find(b"Binary:\n")
+    header = head[:marker].decode(errors="replace").splitlines()
     fields = {}
     names = []
     for index, line in enumerate(header):
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()
         if key.strip().lower() == "variables":
-            names = [_vector_name(entry.split()[1]) for entry in header[index + 1:] if entry.strip()]
+            names = [_vector_name(entry.split()[1]) for entry in header[index + 1:] if len(entry.split()) >= 2]
             break
     try:
         count = int(fields["no. variables"])
@@ -82,8 +86,8 @@ def read_raw(path):
         raise MeasurementError(f"{path}: complex data, not a transient")
     if len(names) != count or names[0] != "time":
         raise MeasurementError(f"{path}: {len(names)} variable names for {count} variables")
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size < count * points:
-        raise MeasurementError(f"{path}: {data.size} values, fewer than {count} x {points}")
-    data = data[: count * points].reshape(points, count)
+    offset = marker + len(b"Binary:\n")
+    if path.stat().st_size - offset < count * points * 8:
+        raise MeasurementError(f"{path}: fewer values than {count} x {points}")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
     return names, data
