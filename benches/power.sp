@@ -5,15 +5,15 @@
 * the clock stops low in cycle 80, so cycles 84 to 88 give the static part
 .param clock_stop = {80.75*period}
 
-BINP  INPS  0 V = {0.5 + 0.25/vdd}*v(SUP)
-BINN  INNS  0 V = {0.5 - 0.25/vdd}*v(SUP)
+BINP  INPS  0 V = v(SUP)*(0.5 + 0.25/vdd)
+BINN  INNS  0 V = v(SUP)*(0.5 - 0.25/vdd)
 RINP  INPS  INP 200
 RINN  INNS  INN 200
 VTEST TEST  0 0
 
 .control
 save v(sup) i(vsup) v(refps) i(brefp) v(refns) i(brefn) v(vcms) i(bvcm) v(ibias)
-tran 2n 34.375u
+tran 10n 34.375u
 let psup = -v(sup)*i(vsup)
 let pref = -v(refps)*i(brefp) - v(refns)*i(brefn) - v(vcms)*i(bvcm)
 let pbias = 10u*v(ibias)

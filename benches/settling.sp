@@ -8,8 +8,8 @@
 
 VSUP  SUP   0 PWL(0 0 {ramp} {vdd})
 RSUP  SUP   VDD 1
-BREFP REFPS 0 V = {0.5 + 0.5/vdd}*v(SUP)
-BREFN REFNS 0 V = {0.5 - 0.5/vdd}*v(SUP)
+BREFP REFPS 0 V = v(SUP)*(0.5 + 0.5/vdd)
+BREFN REFNS 0 V = v(SUP)*(0.5 - 0.5/vdd)
 BVCM  VCMS  0 V = 0.5*v(SUP)
 RREFP REFPS VREFP 10
 RREFN REFNS VREFN 10
@@ -51,11 +51,12 @@ CVB   VB 0 200f
 RBS   BS BSL 100
 CBS   BSL 0 2p
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+* 0.1% of the step is 0.5 mV, so voltages are solved to 0.1 mV
+.options reltol=1e-4
 
 .control
 save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(xint1.bpp) v(xint1.bpn)
-tran 0.1n 4.9u 0 0.2n
+tran 0.5n 4.9u 0 0.5n
 meas tran sump_min min v(xint1.sump) from=2u to=4.9u
 meas tran sumn_min min v(xint1.sumn) from=2u to=4.9u
 meas tran bpp_min  min v(xint1.bpp)  from=2u to=4.9u

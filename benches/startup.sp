@@ -10,7 +10,7 @@ VTEST TEST  0 0
 
 .control
 save v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n) v(vcm)
-tran 2n 25u
+tran 10n 25u
 let y1p = v(xmod.y1p)
 let y1n = v(xmod.y1n)
 let y2p = v(xmod.y2p)

@@ -9,9 +9,11 @@ RINN  INNS  INN 200
 BTEST TESTS 0 V = v(SUP)
 RTEST TESTS TEST 50
 
+.options reltol=2e-3
+
 .control
 save v(bs) v(done) v(fail) v(vdd)
-tran 2n 125u
+tran 10n 125u
 meas tran done_end find v(done) at=124.9u
 meas tran fail_end find v(fail) at=124.9u
 meas tran vdd_end  find v(vdd)  at=124.9u

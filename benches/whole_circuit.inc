@@ -17,8 +17,10 @@
 
 VSUP  SUP   0 PWL(0 0 {ramp} {vdd})
 RSUP  SUP   VDD 1
-BREFP REFPS 0 V = {0.5 + 0.5/vdd}*v(SUP)
-BREFN REFNS 0 V = {0.5 - 0.5/vdd}*v(SUP)
+* ngspice misreads a B expression that starts with a braced term, so each
+* level is written as v(SUP) times its ratio to VDD.
+BREFP REFPS 0 V = v(SUP)*(0.5 + 0.5/vdd)
+BREFN REFNS 0 V = v(SUP)*(0.5 - 0.5/vdd)
 BVCM  VCMS  0 V = 0.5*v(SUP)
 RREFP REFPS VREFP 10
 RREFN REFNS VREFN 10

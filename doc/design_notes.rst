@@ -21,7 +21,85 @@ yet, so no figure comes from an extracted layout.
 
 Each failure met during design is listed with its cause and fix.
 
-@FAILURES@
+2.1 Bootstrapped switch
+-----------------------
+
+- The transient stopped with a time step too small at the well diode. The
+  kit diode carries a 1 nohm series resistance, so the instance sets
+  ``rs_int=0`` as the kit's own ESD wrapper does.
+- Discharging the gate onto the well node left it high with IN near VDD,
+  because an NMOS with its gate at VDD can't pull down to a node near VDD. The
+  gate now discharges to VSS through the cascode.
+- The well node and the top-to-gate PMOS gate dipped to about -0.3 V at the
+  clock edges by charge sharing while the well floated. A 0.5 ns hold of the
+  well at VSS after CK rises, and turning the top-to-gate PMOS off before the
+  discharge starts, fixed it.
+- The recharge PMOS saw 2.04 V to 2.2 V gate-source at turn-off, because the
+  top plate lagged the falling gate. A wider top-to-gate PMOS (W = 1) and a
+  W = 4 recharge PMOS fixed it.
+- The boost sagged to 1.36 V at ff_hot with IN at VDD through recharge PMOS
+  leakage. That device is now L = 0.35.
+- A long-channel inverter coupled the slow clock node 0.44 V above VDD. It was
+  replaced by a short inverter loaded with a MOS capacitor.
+
+2.2 Op-amps
+-----------
+
+- The first cut reached 59 dB of gain, limited by the input pair's output
+  conductance and narrow load fingers. A longer pair (L = 1.5), split loads at
+  L = 2 with 14:13 cross-coupling and wider output-stage fingers give 64 dB to
+  66 dB.
+- Current mirrors were 35% off where finger widths fell in different model
+  bins. Every mirror now scales by nf on one unit width.
+- ota2 had 51 degrees of phase margin at ff_hot while holding. The nulling
+  resistor was raised to about 19 kohm.
+- At ss_cold a high input common mode starved the pair at power-up, and the
+  output stuck near VDD with the CMFB holding the output PMOS off. A bleed
+  current into each first-stage node and a tail with a lower Vdsat fixed it.
+- ota1 settled in 160 ns at ss_cold in a fixture, limited by output-stage
+  slewing and a slow pole-zero doublet. The output stage went to 15 uA, the
+  nulling resistor down to about 8 kohm and the CMFB sense caps up to 150 fF,
+  which gave 113 ns to 127 ns in the same fixture.
+
+2.3 Comparator, clock generator and bias
+----------------------------------------
+
+- pfet_01v8_lvt has no model below L = 0.35, so the comparator's lvt devices
+  use L = 0.35.
+- The StrongARM latch always picked one side, because the SR latch loaded its
+  outputs unequally and the preamp gain was 1. Equal inverters on both latch
+  outputs and cross-coupled preamp loads fixed it.
+- At ff_hot, long-channel delay inverters drove their outputs to 2.27 V and
+  -0.24 V with their channel charge, a NOR stack node reached 2.16 V, and latch
+  kickback pulled the preamp outputs to -0.21 V. Minimum-length switching
+  devices with rail-gated starving devices, 20 fF on the NOR inputs, a
+  narrower input pair with 20 fF on its outputs and MIM caps on the latch
+  nodes brought every node within 30 mV of the rails.
+- MIM delay loads in the clock generator gave 19 ns of non-overlap at
+  ss_cold and were removed.
+
+2.4 Top level and benches
+-------------------------
+
+- The sequencer counted twice per cycle in the test-mode bench. The input
+  bridges had two thresholds, so every CLK edge passed through an unknown
+  level, and Verilog takes 1-x-0 as two falling edges. The bridges now switch
+  at one threshold (VDD/2).
+- The first whole-circuit runs had VREFP and VREFN at 1.0 V and 0 V instead
+  of VCM +/- 0.5 V. ngspice evaluates a B-source expression that starts with
+  a braced term such as ``{0.5 + 0.5/vdd}*v(SUP)`` wrongly (here as
+  (0.5 + 0.5)/vdd). The full scale stayed 1.0 V, so the bitstream was right,
+  but the references' common mode sat 0.475 V below the input's, and every
+  integrating phase pulled the summing nodes down until they sat near 0.13 V
+  in the stress bench. Every bench source is now written as v(SUP) times its
+  ratio to VDD.
+- In ngspice's control language ``>`` and ``<`` redirect output, so the
+  benches compare with ``gt`` and ``lt``.
+- Saving every node of the stress bench wrote 3.6 GB, most of it the internal
+  body nodes of the device models, over 783,000 time points. The bench now
+  saves only device terminals, from a list that make builds from the
+  netlist, and takes 10 ps steps only at power-up and from the release of
+  RST_N onwards.
 
 3. Simulation speed
 ===================

@@ -5,9 +5,9 @@ Iwami-Sigma design review findings
 1. Scope
 ========
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan. Each finding below was shown with a failing case
-and led to a change of the plan. A second review of the plan added case S1.
+The architecture was reviewed before design work by readers who had only the
+specification and the architecture. Each finding below was shown with a failing case
+and led to a change of the architecture. A second review added case S1.
 No limit was eased for any of them.
 
 2. Findings

@@ -23,15 +23,19 @@ CONTROL = """
 * ------------------------------------------------------------------------------
 
 .param vin_fs = {vin_fs}
-BINP INPS 0 V = {{0.5 + 0.5*vin_fs/vdd}}*v(SUP)
-BINN INNS 0 V = {{0.5 - 0.5*vin_fs/vdd}}*v(SUP)
+BINP INPS 0 V = v(SUP)*(0.5 + 0.5*vin_fs/vdd)
+BINN INNS 0 V = v(SUP)*(0.5 - 0.5*vin_fs/vdd)
 RINP INPS INP 200
 RINN INNS INN 200
 VTEST TEST 0 0
 
+* a looser relative tolerance than the default saves a fifth of the time
+* points, and the bit decisions do not depend on it
+.options reltol=2e-3
+
 .control
 save {vectors}
-tran 5n {stop}
+tran 10n {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.txt {vectors}
