@@ -52,7 +52,7 @@ signoff: rtl stress
 # CPU seconds per whole-circuit cycle on one thread (recorded, not a gate)
 speed: rtl
 	@for corner in tt ss_cold; do \
-		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 > /dev/null || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 > /dev/null || exit 1; \
 		$(PYTHON) -m iwami_sigma.speed build/signoff/iwami_sigma.sim.modulator $$corner || exit 1; \
 	done
 
