@@ -20,8 +20,8 @@ XN1  DP   DP   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=1    nf=1 ad=0.29 a
 XN2  DN   DN   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low gm for gain, output near 0.6 V
 XN22 DP   DN   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=0.7  nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cancels 70% of the diode gm
 XN23 DN   DP   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=0.7  nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cancels 70% of the diode gm
-XC1  DP   VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ absorbs latch kickback
-XC2  DN   VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ absorbs latch kickback
+XC1  DP   VSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ absorbs kickback with the other side starved
+XC2  DN   VSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ absorbs kickback with the other side starved
 
 * ------------------------------------------------------------------------------
 * Latch clock

@@ -26,13 +26,17 @@ ASEQIN [CLK RST_N TEST V] [DCLK DRST DTEST DBIT] seqin
 ASEQ   [DCLK DRST DTEST DBIT] [DTLVL DDONE DFAIL] seq
 ASEQOUT [DTLVL DDONE DFAIL] [TLVLD DONED FAILD] seqout
 .model seqin  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
-.model seqout dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model seqout dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 .model seq    d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/test_sequencer.vvp"])
 
-* Output drivers: the bridges see only a gate, and the pins see CMOS stages
-RTL TLVLD TLVLR 1k
-RDN DONED DONER 1k
-RFL FAILD FAILR 1k
+* The logic's outputs swing to the supply, as a gate of it powered from VDD
+* would, and feed CMOS buffers.
+BTL TLVLS 0 V = v(TLVLD)*v(VDD)
+BDN DONES 0 V = v(DONED)*v(VDD)
+BFL FAILS 0 V = v(FAILD)*v(VDD)
+RTL TLVLS TLVLR 1k
+RDN DONES DONER 1k
+RFL FAILS FAILR 1k
 XMTL1     TLM TLVLR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42         $ minimum buffer
 XMTL2     TLM TLVLR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMTL3     TLVL TLM VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -54,12 +54,16 @@ def scan(devices_found, voltages, supply="vdd"):
     switched = np.array([not _fixed_bulk(device, supplies) for device in fets])
     diode_columns = np.array([[voltages.column(node) for node in device.nodes] for device in diodes]).reshape(-1, 2)
 
-    # gate nodes that drive a device in a fixed well must stay near the rails
-    railed = sorted({device.nodes[1] for device in fets if _fixed_bulk(device, supplies)} - supplies)
+    # gate nodes that drive a device in a fixed well must stay near the rails;
+    # the bench's own pins are kept apart, as absolute maxima
+    gated = {device.nodes[1] for device in fets if _fixed_bulk(device, supplies)} - supplies
+    railed = sorted(node for node in gated if "." in node)
+    pins = sorted(node for node in gated if "." not in node)
     railed_columns = np.array([voltages.column(node) for node in railed], dtype=int)
+    pin_columns = np.array([voltages.column(node) for node in pins], dtype=int)
     supply_column = voltages.column(supply)
 
-    worst = {"vgate": (-np.inf, ""), "well": (-np.inf, ""), "junction": (-np.inf, ""), "diode": (-np.inf, ""), "rail": (-np.inf, "")}
+    worst = {key: (-np.inf, "") for key in ("vgate", "well", "junction", "diode", "rail", "pin")}
 
     def keep(key, values, labels):
         if values.size and values.max() > worst[key][0]:
@@ -75,10 +79,10 @@ def scan(devices_found, voltages, supply="vdd"):
         keep("well", np.where(switched, junction, -np.inf), names)
         if len(diodes):
             keep("diode", (block[:, diode_columns[:, 0]] - block[:, diode_columns[:, 1]]).max(axis=0), [d.name for d in diodes])
-        if railed_columns.size:
-            level = block[:, railed_columns]
-            excess = np.maximum(level - block[:, [supply_column]], -level).max(axis=0)
-            keep("rail", excess, railed)
+        for key, chosen, labels in (("rail", railed_columns, railed), ("pin", pin_columns, pins)):
+            if chosen.size:
+                level = block[:, chosen]
+                keep(key, np.maximum(level - block[:, [supply_column]], -level).max(axis=0), labels)
     if not switched.any():
         raise MeasurementError("no MOSFET sits in a switched well")
     return worst
@@ -107,7 +111,9 @@ def main(argv=None):
     if np.isfinite(worst["diode"][0]):
         print(f"well_diode_fwd_max_v = {worst['diode'][0]:.4f}")
     print(f"gate_node_rail_excess_v = {worst['rail'][0]:.4f}")
-    for key, label in (("vgate", "gate voltage"), ("well", "well forward bias"), ("junction", "junction forward bias"), ("rail", "gate node beyond a rail")):
+    if np.isfinite(worst["pin"][0]):
+        print(f"pin_rail_excess_v = {worst['pin'][0]:.4f}")
+    for key, label in (("vgate", "gate voltage"), ("well", "well forward bias"), ("junction", "junction forward bias"), ("rail", "gate node beyond a rail"), ("pin", "bench pin beyond a rail")):
         print(f"worst {label}: {worst[key][1]}", file=sys.stderr)
     return 0
 

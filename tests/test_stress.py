@@ -22,9 +22,14 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 X1 VDD 0 CK A B sw
 X2 VDD 0 CK C D sw
 X3 E CK VDD 0 inv
+X4 VDD 0 CK F buf
+.subckt buf VDD VSS A Y
+X1 M A VDD VSS inv
+X2 Y M VDD VSS inv
+.ends
 """
 
-NODES = ["time", "vdd", "ck", "e", "a", "b", "c", "d", "x1.gate", "x1.well", "x2.gate", "x2.well"]
+NODES = ["time", "vdd", "ck", "e", "f", "x4.m", "a", "b", "c", "d", "x1.gate", "x1.well", "x2.gate", "x2.well"]
 
 
 def voltages(**levels):
@@ -40,7 +45,7 @@ def test_flattened_names(tmp_path):
     assert found["x1.xmn"].nodes == ("a", "x1.gate", "b", "x1.well")
     assert found["x3.xmp"].nodes == ("e", "ck", "vdd", "vdd")
     assert found["x1.xd"].kind == "diode"
-    assert len(found) == 6
+    assert len(found) == 10
 
 
 def scan_of(tmp_path, **levels):
@@ -71,8 +76,11 @@ def test_well_forward_bias_sign(tmp_path):
 
 
 def test_rail_excess_of_gate_nodes(tmp_path):
-    assert scan_of(tmp_path, ck=1.9)["rail"][0] == pytest.approx(0.1)
-    assert scan_of(tmp_path, ck=-0.05)["rail"][0] == pytest.approx(0.05)
+    assert scan_of(tmp_path, x4_m=1.9)["rail"][0] == pytest.approx(0.1)
+    assert scan_of(tmp_path, x4_m=-0.05)["rail"][0] == pytest.approx(0.05)
+    pin = scan_of(tmp_path, ck=1.95, x4_m=1.82)
+    assert pin["pin"][0] == pytest.approx(0.15)
+    assert pin["rail"][0] == pytest.approx(0.02)
 
 
 def test_missing_node_fails(tmp_path):
@@ -93,8 +101,8 @@ def test_unknown_cell_and_open_subcircuit_fail(tmp_path):
 def test_main_prints_figures_and_fails_without_raw(tmp_path, raw_writer, capsys):
     (tmp_path / "run.sp").write_text(NETLIST)
     assert main(["--dir", str(tmp_path)]) == 1
-    row = [0.0, 1.8, 0, 0, 1.0, 1.0, 0, 0, 2.9, 1.0, 0, 0]
-    raw_writer(tmp_path / "stress.raw", ["time", "v(vdd)", "v(ck)", "v(e)", "v(a)", "v(b)", "v(c)", "v(d)", "v(x1.gate)", "v(x1.well)",
+    row = [0.0, 1.8, 0, 0, 0, 0, 1.0, 1.0, 0, 0, 2.9, 1.0, 0, 0]
+    raw_writer(tmp_path / "stress.raw", ["time", "v(vdd)", "v(ck)", "v(e)", "v(f)", "v(x4.m)", "v(a)", "v(b)", "v(c)", "v(d)", "v(x1.gate)", "v(x1.well)",
                                          "v(x2.gate)", "v(x2.well)"], np.array([row, [1e-9] + row[1:]]))
     assert main(["--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
