@@ -215,8 +215,8 @@ XMRNBN    TBN S2 VREFN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 * with TH = TEST.TLVL and TL = TEST.TLVLB made by static gates. The clocked
 * device sits next to the output in every stack, so no stack node floats low
 * when a clock edge couples into it.
-XMTL1     TLVLB TLVL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum inverter
-XMTL2     TLVLB TLVL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLV1     TLVLB TLVL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42        $ minimum inverter
+XMLV2     TLVLB TLVL VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMTH1     THB TEST THX VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26          $ static NAND2
 XMTH2     THX TLVL VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMTH3     THB TEST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
