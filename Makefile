@@ -49,10 +49,12 @@ signoff: rtl stress
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# CPU seconds per whole-circuit cycle on one thread (recorded, not a gate)
+# CPU seconds per whole-circuit cycle on one thread (recorded, not a gate).
+# signoff sim exits non-zero for the rows that need the model, so the rate is
+# read from the run's own log, and a missing log fails.
 speed: rtl
 	@for corner in tt ss_cold; do \
-		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 > /dev/null || exit 1; \
+		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 > /dev/null; \
 		$(PYTHON) -m iwami_sigma.speed build/signoff/iwami_sigma.sim.modulator $$corner || exit 1; \
 	done
 

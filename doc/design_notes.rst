@@ -101,7 +101,80 @@ Each failure met during design is listed with its cause and fix.
   netlist, and takes 10 ps steps only at power-up and from the release of
   RST_N onwards.
 
-3. Simulation speed
+3. Rows not yet met
 ===================
 
-@SPEED@
+Each attempt on a row that is still missed is listed below with the run that
+measured it. All figures come from the schematic.
+
+3.1 gate_stress, well_forward and gate_node_rails (stress bench, ff_hot)
+------------------------------------------------------------------------
+
+1. First run: 2.43 V of gate voltage, 0.354 V of well forward bias and
+   0.614 V of gate-node excursion. The bench references sat 0.475 V low
+   (section 2.4), which dragged the summing nodes to about 0.13 V, so the
+   phase-2 kick took them to -0.31 V. The excursion was the sequencer's
+   bridge output, which stood at 1.95 V while VDD ramped. The bench sources
+   and the bridge outputs were mended.
+2. Second run: 2.104 V, 0.259 V and 0.614 V. The comparator's preamplifier
+   output on the starved side fell to -0.154 V under latch kickback with the
+   input at full scale, and the stack nodes of the test-level terms in
+   integrator1 floated to -0.088 V. The preamplifier outputs now carry 100 fF,
+   the test-level terms are made by static gates, and the bench's own pins
+   (IBIAS at power-up) are reported apart as pin_rail_excess_v.
+3. Third run: 2.095 V, 0.311 V and 0.120 V. At +/-1 FS the loop overloads,
+   both op-amps saturate, and the switching edges push their outputs about
+   0.12 V past the rails, which gives 2.09 V across the comparator input pair,
+   the reset switches and the CMFB switches. The well forward bias of 0.311 V
+   is the n-well of the recharge PMOS in the second integrator's bootstrapped
+   switch, whose top plate falls 0.31 V below VDD. An output clamp or an
+   overload detector that resets the integrators is the next step.
+
+3.2 settling (settling bench, ss_cold)
+--------------------------------------
+
+1. First run: 193 ns. The summing nodes sat at 0.83 V, 0.15 V above VCMI, when
+   RST_N rose, because their common mode had not converged since power-up,
+   and the op-amp tail ran out of headroom. The reset now holds the summing
+   nodes at VCMI.
+2. Second run: 193 ns (ss_hot 130 ns, ff_hot 109 ns). The op-amp slews through
+   most of the integrating phase, with the summing nodes up to 0.6 V apart,
+   and the first steps after the reset are the slowest (157 ns by the fourth).
+   The cause is not found yet; the op-amp alone settled in 127 ns in a fixture
+   with ideal bias and clocks.
+
+4. Simulation speed
+===================
+
+The CPU time of each whole-modulator run of 304 cycles was read from its
+ngspice log in the ``signoff run`` made by ``make test``, in which eight runs
+shared the machine's eight hardware threads. The table below gives the rate
+per cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU seconds per run
+     - CPU seconds per cycle
+   * - tt (seven runs, mismatch samples included)
+     - 687 to 892
+     - 2.3 to 2.9
+   * - ss_cold
+     - 937 to 940
+     - 3.1
+   * - ss_hot
+     - 786 to 850
+     - 2.6 to 2.8
+   * - ff_hot
+     - 816 to 851
+     - 2.7 to 2.8
+
+The rate is above the 1.6 s a cycle that the CI budget assumes. The benches
+already take a 10 ns maximum step and a relative tolerance of 2e-3 in the long
+runs, which cut the time points by about a fifth against the defaults in a
+60-cycle trial at tt. ``make speed`` repeats the measurement at tt and ss_cold
+with one run at a time; it was not run on an idle machine for these notes.
+
+The whole ``signoff run`` took 45 minutes of wall time on eight hardware
+threads, with other simulations sharing the machine for its first half.
