@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl stress test pytest signoff speed clean
+.PHONY: all rtl stress test pytest speed clean
 
 # Typical-corner modulator bench
 all: rtl stress
@@ -35,19 +35,19 @@ $(SEQUENCER): rtl/test_sequencer.sv
 	iverilog -g2012 -Wall -o $@ $<
 	yosys -q -p "read_slang $<; synth -top test_sequencer; check -assert"
 
-# What CI runs
-test: rtl pytest signoff
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+# What CI runs; the pending list is printed whatever the verdict
+test: rtl stress pytest
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "---- $(SIGNOFF) run $$config ----"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-
-signoff: rtl stress
-	@for config in $(CONFIGS); do \
-		echo "---- $(SIGNOFF) run $$config ----"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
 
 # CPU seconds per whole-circuit cycle on one thread (recorded, not a gate).
 # signoff sim exits non-zero for the rows that need the model, so the rate is

@@ -45,13 +45,13 @@ XG1P  P1E  NB1  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16 as=1.
 XG1N  P1E  NB1  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XC1P  NC1  NB1  SC1P VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ early lead stage
-XC1PS SC1P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the lead
+XC1PS SC1P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the early advance
 XC1N  NC1  NB1  SC1N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC1NS SC1N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the lead
+XC1NS SC1N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the early advance
 XD1P  ND1  NC1  SD1P VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ early lead stage
-XD1PS SD1P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the lead
+XD1PS SD1P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the early advance
 XD1N  ND1  NC1  SD1N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD1NS SD1N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the lead
+XD1NS SD1N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the early advance
 
 XH1P  P1B  NC1  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 pF in about 1 ns
 XH1N  P1B  NC1  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,13 +75,13 @@ XG2P  P2E  NB2  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16 as=1.
 XG2N  P2E  NB2  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XC2P  NC2  NB2  SC2P VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ early lead stage
-XC2PS SC2P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the lead
+XC2PS SC2P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the early advance
 XC2N  NC2  NB2  SC2N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XC2NS SC2N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the lead
+XC2NS SC2N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the early advance
 XD2P  ND2  NC2  SD2P VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ early lead stage
-XD2PS SD2P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the lead
+XD2PS SD2P VSS   VDD VDD sky130_fd_pr__pfet_01v8 L=3.3  W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ starving device sets the early advance
 XD2N  ND2  NC2  SD2N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD2NS SD2N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the lead
+XD2NS SD2N VDD   VSS VSS sky130_fd_pr__nfet_01v8 L=3.3  W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starving device sets the early advance
 
 XH2P  P2B  NC2  VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 pF in about 1 ns
 XH2N  P2B  NC2  VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
