@@ -63,7 +63,7 @@ def scan(devices_found, voltages, supply="vdd"):
     pin_columns = np.array([voltages.column(node) for node in pins], dtype=int)
     supply_column = voltages.column(supply)
 
-    worst = {key: (-np.inf, "") for key in ("vgate", "well", "junction", "diode", "rail", "pin")}
+    worst = {key: (-np.inf, "") for key in ("vgate", "vgs", "vgd", "vgb", "well", "junction", "diode", "rail", "pin")}
 
     def keep(key, values, labels):
         if values.size and values.max() > worst[key][0]:
@@ -72,8 +72,10 @@ def scan(devices_found, voltages, supply="vdd"):
     names = [device.name for device in fets]
     for block in voltages.chunks():
         drain, gate, source, bulk = (block[:, columns[:, k]] for k in range(4))
-        gate_stress = np.maximum.reduce([np.abs(gate - source), np.abs(gate - drain), np.abs(gate - bulk)]).max(axis=0)
-        keep("vgate", gate_stress, names)
+        for key, other in (("vgs", source), ("vgd", drain), ("vgb", bulk)):
+            stress = np.abs(gate - other).max(axis=0)
+            keep(key, stress, names)
+            keep("vgate", stress, names)
         junction = np.maximum((bulk - source) * polarity, (bulk - drain) * polarity).max(axis=0)
         keep("junction", junction, names)
         keep("well", np.where(switched, junction, -np.inf), names)
@@ -85,6 +87,8 @@ def scan(devices_found, voltages, supply="vdd"):
                 keep(key, np.maximum(level - block[:, [supply_column]], -level).max(axis=0), labels)
     if not switched.any():
         raise MeasurementError("no MOSFET sits in a switched well")
+    if not np.isfinite(worst["rail"][0]):
+        raise MeasurementError("no gate node inside the circuit drives a device in a fixed well")
     return worst
 
 
@@ -106,6 +110,8 @@ def main(argv=None):
         return 1
     print(f"devices_scanned = {sum(d.kind in ('nfet', 'pfet') for d in found)}")
     print(f"vgate_max_v = {worst['vgate'][0]:.4f}")
+    for key in ("vgs", "vgd", "vgb"):
+        print(f"{key}_max_v = {worst[key][0]:.4f}")
     print(f"well_fwd_max_v = {worst['well'][0]:.4f}")
     print(f"junction_fwd_max_v = {worst['junction'][0]:.4f}")
     if np.isfinite(worst["diode"][0]):
@@ -113,7 +119,7 @@ def main(argv=None):
     print(f"gate_node_rail_excess_v = {worst['rail'][0]:.4f}")
     if np.isfinite(worst["pin"][0]):
         print(f"pin_rail_excess_v = {worst['pin'][0]:.4f}")
-    for key, label in (("vgate", "gate voltage"), ("well", "well forward bias"), ("junction", "junction forward bias"), ("rail", "gate node beyond a rail"), ("pin", "bench pin beyond a rail")):
+    for key, label in (("vgs", "gate-source voltage"), ("vgd", "gate-drain voltage"), ("vgb", "gate-bulk voltage"), ("well", "well forward bias"), ("junction", "junction forward bias"), ("rail", "gate node beyond a rail"), ("pin", "bench pin beyond a rail")):
         print(f"worst {label}: {worst[key][1]}", file=sys.stderr)
     return 0
 

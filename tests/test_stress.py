@@ -65,6 +65,18 @@ def test_gate_stress_known_answer_in_both_orders(tmp_path):
 def test_gate_bulk_counts(tmp_path):
     worst = scan_of(tmp_path, x1_gate=2.2, a=1.0, b=1.0, x1_well=0.1)
     assert worst["vgate"][0] == pytest.approx(2.1)
+    assert worst["vgb"][0] == pytest.approx(2.1)
+    assert worst["vgs"][0] == pytest.approx(1.8)
+
+
+def test_gate_source_and_drain_apart(tmp_path):
+    worst = scan_of(tmp_path, x1_gate=2.5, a=0.3, b=0.9, x1_well=1.0)
+    assert worst["vgd"][0] == pytest.approx(2.2)
+    assert worst["vgs"][0] == pytest.approx(1.8)
+    # the inverters' PMOS devices see 1.8 V gate-source, and nothing else 1.6 V gate-drain
+    worst = scan_of(tmp_path, x1_gate=2.5, a=0.9, b=0.3, x1_well=1.0)
+    assert worst["vgd"][0] == pytest.approx(1.6)
+    assert worst["vgs"][0] == pytest.approx(2.2)
 
 
 def test_well_forward_bias_sign(tmp_path):
