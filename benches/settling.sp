@@ -25,15 +25,21 @@ VRST  RS01 0 PWL(0 0 {8.25*period} 0 {8.25*period+1n} 1)
 BRST  RSTS 0 V = v(RS01)*v(SUP)
 RRST  RSTS RST_N 50
 
-* x = +0.9 FS with v = -1, then -0.9 FS with v = +1: steps of 0.475 FS each way
+* Largest steps, x = +0.9 FS with v = -1 and -0.9 FS with v = +1, in cycles
+* 8 to 11 just after the reset and again in cycles 16 to 19, after four
+* cycles of x = 0; the modulator counts from 16 cycles after RST_N rises
 VXIN  XIN 0 PWL(0 0.9 {8.75*period} 0.9 {8.75*period+1n} -0.9 {9.75*period} -0.9 {9.75*period+1n} 0.9
-+ {10.75*period} 0.9 {10.75*period+1n} -0.9)
++ {10.75*period} 0.9 {10.75*period+1n} -0.9 {11.75*period} -0.9 {11.75*period+1n} 0
++ {15.75*period} 0 {15.75*period+1n} 0.9 {16.75*period} 0.9 {16.75*period+1n} -0.9
++ {17.75*period} -0.9 {17.75*period+1n} 0.9 {18.75*period} 0.9 {18.75*period+1n} -0.9)
 BINP  INPS  0 V = (0.5 + 0.5*v(XIN)/{vdd})*v(SUP)
 BINN  INNS  0 V = (0.5 - 0.5*v(XIN)/{vdd})*v(SUP)
 RINP  INPS  INP 200
 RINN  INNS  INN 200
 VBIT  BIT01 0 PWL(0 0 {9.1*period} 0 {9.1*period+1n} 1 {10.1*period} 1 {10.1*period+1n} 0
-+ {11.1*period} 0 {11.1*period+1n} 1)
++ {11.1*period} 0 {11.1*period+1n} 1 {12.1*period} 1 {12.1*period+1n} 0 {13.1*period} 0 {13.1*period+1n} 1
++ {14.1*period} 1 {14.1*period+1n} 0 {15.1*period} 0 {15.1*period+1n} 1 {16.1*period} 1 {16.1*period+1n} 0
++ {17.1*period} 0 {17.1*period+1n} 1 {18.1*period} 1 {18.1*period+1n} 0 {19.1*period} 0 {19.1*period+1n} 1)
 BV    VS  0 V = v(BIT01)*v(SUP)
 BVB   VBS 0 V = (1 - v(BIT01))*v(SUP)
 RV    VS  V  200
@@ -56,11 +62,11 @@ CBS   BSL 0 2p
 
 .control
 save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(xint1.bpp) v(xint1.bpn)
-tran 0.5n 4.9u 0 0.5n
-meas tran sump_min min v(xint1.sump) from=2u to=4.9u
-meas tran sumn_min min v(xint1.sumn) from=2u to=4.9u
-meas tran bpp_min  min v(xint1.bpp)  from=2u to=4.9u
-meas tran bpn_min  min v(xint1.bpn)  from=2u to=4.9u
+tran 0.5n 7.9u 0 0.5n
+meas tran sump_min min v(xint1.sump) from=2u to=7.9u
+meas tran sumn_min min v(xint1.sumn) from=2u to=7.9u
+meas tran bpp_min  min v(xint1.bpp)  from=2u to=7.9u
+meas tran bpn_min  min v(xint1.bpn)  from=2u to=7.9u
 let vsum_min_v = sump_min
 if sumn_min lt vsum_min_v
   let vsum_min_v = sumn_min

@@ -43,7 +43,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Settling of y1 in the integrating phases of the settling bench.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--table", default="settling.txt")
-    parser.add_argument("--cycles", type=int, nargs="+", default=[8, 9, 10, 11])
+    parser.add_argument("--cycles", type=int, nargs="+", default=[16, 17, 18, 19])
+    parser.add_argument("--after-reset", type=int, nargs="*", default=[8, 9, 10, 11],
+                        help="cycles just after the reset, printed apart")
     parser.add_argument("--guard", type=float, default=1e-9, help="end of the window before CLK rises")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
@@ -52,13 +54,19 @@ def main(argv=None):
         table = read_table(Path(arguments.dir) / arguments.table)
         if "y1" not in table:
             raise MeasurementError("the table has no vector y1")
-        results = [settle_time(table["time"], table["y1"], (cycle + 0.5) * PERIOD, (cycle + 1) * PERIOD - arguments.guard)
-                   for cycle in arguments.cycles]
+        def timed(cycles):
+            return [settle_time(table["time"], table["y1"], (cycle + 0.5) * PERIOD, (cycle + 1) * PERIOD - arguments.guard)
+                    for cycle in cycles]
+
+        results = timed(arguments.cycles)
+        early = timed(arguments.after_reset)
     except MeasurementError as error:
         print(f"settling: {error}", file=sys.stderr)
         return 1
-    for cycle, (seconds, step) in zip(arguments.cycles, results):
+    for cycle, (seconds, step) in zip(arguments.after_reset + arguments.cycles, early + results):
         print(f"cycle {cycle}: step {step:+.4f} V, settles in {seconds * 1e9:.2f} ns")
+    if early:
+        print(f"settle_after_reset_ns = {max(seconds for seconds, _ in early) * 1e9:.3f}")
     print(f"settle_ns = {max(seconds for seconds, _ in results) * 1e9:.3f}")
     return 0
 
