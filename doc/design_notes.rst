@@ -178,7 +178,10 @@ per cycle.
      - 816 to 851
      - 2.7 to 2.8
 
-The rate is above the 1.6 s a cycle that the CI budget assumes. The benches
+Two runs at ff_hot made with ``signoff sim`` while five to seven other
+simulations shared the machine took 506 s and 508 s, or 1.67 s a cycle, so
+much of the spread above is the load. The rate is still above the 1.6 s a
+cycle that the CI budget assumes. The benches
 already take a 10 ns maximum step and a relative tolerance of 2e-3 in the long
 runs, which cut the time points by about a fifth against the defaults in a
 60-cycle trial at tt. ``make speed`` repeats the measurement at tt and ss_cold

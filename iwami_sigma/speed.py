@@ -22,7 +22,9 @@ def main(argv=None):
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m iwami_sigma.speed BUILD_FOLDER CORNER")
-    logs = sorted(Path(argv[0]).glob(f"**/{argv[1]}/**/modulator.log"))
+    # signoff names a run folder after its corner and its input, as tt_vin_fs_0.5
+    logs = sorted(log for log in Path(argv[0]).glob("**/modulator.log")
+                  if log.parent.name == argv[1] or log.parent.name.startswith(f"{argv[1]}_"))
     if not logs:
         print(f"speed: no modulator.log for corner {argv[1]} under {argv[0]}", file=sys.stderr)
         return 1

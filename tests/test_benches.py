@@ -54,3 +54,16 @@ def test_cpu_time_from_log():
     assert cpu_seconds("x\nTotal analysis time (seconds) = 12.5\n") == pytest.approx(12.5)
     with pytest.raises(Exception):
         cpu_seconds("nothing here")
+
+
+def test_speed_finds_runs_by_corner(tmp_path, capsys):
+    from iwami_sigma.speed import main as speed
+
+    for folder, seconds in (("tt_vin_fs_0.5", 304.0), ("ss_cold_vin_fs_0.5", 608.0)):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "modulator.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    assert speed([str(tmp_path), "tt"]) == 0
+    assert "1.000 s per cycle" in capsys.readouterr().out
+    assert speed([str(tmp_path), "ss_cold"]) == 0
+    assert "2.000 s per cycle" in capsys.readouterr().out
+    assert speed([str(tmp_path), "ff_hot"]) == 1

@@ -78,7 +78,9 @@ The two commands below do all set-up.
 | `make` | Builds the sequencer and runs the typical-corner modulator bench, printing its figures |
 | `make test` | What CI runs: builds from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-`make speed` records the CPU time per whole-circuit cycle at tt and ss_cold.
+`make` ends with the status of `signoff sim`, which is non-zero while a row
+at tt is not measured (the rows that need the model). `make speed` records
+the CPU time per whole-circuit cycle at tt and ss_cold.
 .ci/run installs the Python packages that the project imports (numpy and
 pytest) and any missing Debian tools before it calls `make test`.
 
