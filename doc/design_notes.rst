@@ -155,9 +155,8 @@ measured it. All figures come from the schematic.
 ===================
 
 The CPU time of each whole-modulator run of 304 cycles was read from its
-ngspice log in the ``signoff run`` made by ``make test``, in which eight runs
-shared the machine's eight hardware threads. The table below gives the rate
-per cycle.
+ngspice log in the clean-clone .ci/run, in which up to eight runs shared the
+machine's eight hardware threads. The table below gives the rate per cycle.
 
 .. list-table::
    :header-rows: 1
@@ -166,26 +165,26 @@ per cycle.
      - CPU seconds per run
      - CPU seconds per cycle
    * - tt (seven runs, mismatch samples included)
-     - 687 to 892
-     - 2.3 to 2.9
+     - 571 to 621
+     - 1.88 to 2.04
    * - ss_cold
-     - 937 to 940
-     - 3.1
+     - 637 to 672
+     - 2.10 to 2.21
    * - ss_hot
-     - 786 to 850
-     - 2.6 to 2.8
+     - 561 to 567
+     - 1.85 to 1.87
    * - ff_hot
-     - 816 to 851
-     - 2.7 to 2.8
+     - 541 to 579
+     - 1.78 to 1.90
 
-Two runs at ff_hot made with ``signoff sim`` while five to seven other
-simulations shared the machine took 506 s and 508 s, or 1.67 s a cycle, so
-much of the spread above is the load. The rate is still above the 1.6 s a
-cycle that the CI budget assumes. The benches
-already take a 10 ns maximum step and a relative tolerance of 2e-3 in the long
-runs, which cut the time points by about a fifth against the defaults in a
-60-cycle trial at tt. ``make speed`` repeats the measurement at tt and ss_cold
-with one run at a time; it was not run on an idle machine for these notes.
+``make speed``, run after CI with nothing else on the machine, measured
+1.61 s a cycle at tt (489 s for 304 cycles) and 1.73 s a cycle at ss_cold
+(525 s), both at +0.5 FS on one thread. Much of the spread above is the load
+of the other runs. The ss_cold rate is 8% above the 1.6 s a cycle that the CI
+budget assumes. The long benches already take a 10 ns maximum step and a
+relative tolerance of 2e-3, which cut the time points by about a fifth
+against the defaults in a 60-cycle trial at tt.
 
-The whole ``signoff run`` took 45 minutes of wall time on eight hardware
-threads, with other simulations sharing the machine for its first half.
+The whole .ci/run on a clean clone took 36 minutes of wall time and 200 CPU
+minutes on eight hardware threads, with one other simulation beside it for
+its first five minutes.

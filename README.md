@@ -26,7 +26,7 @@ design/modulator.sp. The sequencer is rtl/test_sequencer.sv.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/iwami_sigma.toml`, as
-`make test` runs it. Every figure comes from the transistor schematic with
+`make test` ran it in .ci/run on a clean clone (verdict SIGNOFF OPEN). Every figure comes from the transistor schematic with
 estimated wire loads. No block is drawn yet, so no figure comes from an
 extracted layout, and the real-number model is not built, so no figure comes
 from the model. The rows that are not met, or not measured yet, are listed
@@ -44,7 +44,7 @@ made on each.
 | Test mode reports pass (counts of 88 and 40 within 4), transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Sampling-switch on-resistance from 0 V to VDD, extracted once drawn | at most 600 | 117.3 | ohm | ss_cold | 117.3 | 117.3 | met on the schematic |
 | Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0947 | V | ff_hot | 2.0947 | 2.0947 | missed on the schematic |
-| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 193.26 | ns | ss_cold | 129.88 | 193.26 | missed on the schematic |
+| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 137.38 | ns | ss_cold | 129.35 | 137.38 | met on the schematic |
 | Total power from VDD, references and bias while converting | at most 500 | 179.36 | uW | tt | 179.36 | 179.36 | met on the schematic |
 | Differential loop phase margin of each op-amp in each clock phase with its real load | at least 60 | 67.734 | deg | ff_hot | 67.734 | 95.053 | met on the schematic |
 | Common-mode loop phase margin of each op-amp with its switched-capacitor feedback | at least 45 | 108.17 | deg | ff_hot | 108.17 | 119.92 | met on the schematic |
@@ -54,7 +54,7 @@ made on each.
 | Routing, antenna and design-rule violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | Open-loop DC gain of each op-amp at its operating point (R3) | at least 60 | 64.359 | dB | ss_cold | 64.359 | 66.063 | met on the schematic |
 | Smallest Vds - Vdsat of the saturated op-amp devices (R3) | at least 0.05 | 0.099941 | V | ss_cold | 0.099941 | 0.34795 | met on the schematic |
-| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.11538 | V | ff_hot | 0.11538 | 0.22633 | met on the schematic |
+| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.11396 | V | ff_hot | 0.11396 | 0.18627 | met on the schematic |
 | Largest forward bias of a switched well against any terminal (R2) | at most 0.3 | 0.3108 | V | ff_hot | 0.3108 | 0.3108 | missed on the schematic |
 | Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.1204 | V | ff_hot | 0.1204 | 0.1204 | missed on the schematic |
 | Delay from CLK rising to a valid BS into its pin load (R9) | at most 40 | 20.559 | ns | ss_cold | 20.559 | 20.559 | met on the schematic |
