@@ -8,13 +8,34 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl stress test pytest speed clean
+.PHONY: all rtl stress layout test pytest speed crossings clean
 
 # Typical-corner modulator bench
-all: rtl stress
+all: rtl layout stress
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 rtl: $(SEQUENCER)
+
+# Drawn cells, each written by its own Magic script into build/layout
+LAYOUT_CELLS := bootstrap_switch ota1 integrator1
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && $(MAGIC) $(abspath $<) < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 $(dir $@)$*.log; exit 1; }
+
+build/layout/integrator1.mag: build/layout/bootstrap_switch.mag build/layout/ota1.mag
+
+# Flat extractions that the scripts write beside the layouts, simulated in
+# place of the schematics
+EXTRACTED := build/layout/integrator1.extracted.spice build/layout/bootstrap_switch.extracted.spice
+
+$(EXTRACTED): build/layout/%.extracted.spice: build/layout/%.mag
+	test -s $@
 
 # Stress bench: time-step marker and the terminals of every device
 STRESS := build/stress/edges.inc build/stress/save.inc
@@ -25,9 +46,11 @@ build/stress/edges.inc: iwami_sigma/edges.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m iwami_sigma.edges > $@
 
-build/stress/save.inc: $(wildcard design/*.sp) benches/whole_circuit.inc iwami_sigma/netlist.py
+# The drawn cells' extractions come first, so they stand in for the
+# schematics that the whole-circuit decks include, as they do in the runs.
+build/stress/save.inc: $(EXTRACTED) $(wildcard design/*.sp) benches/whole_circuit.inc iwami_sigma/netlist.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m iwami_sigma.netlist $(filter-out design/integrator% design/modulator.sp,$(wildcard design/*.sp)) benches/whole_circuit.inc > $@.part
+	$(PYTHON) -m iwami_sigma.netlist $(EXTRACTED) $(filter-out design/integrator% design/modulator.sp,$(wildcard design/*.sp)) benches/whole_circuit.inc > $@.part
 	mv $@.part $@
 
 $(SEQUENCER): rtl/test_sequencer.sv
@@ -36,7 +59,7 @@ $(SEQUENCER): rtl/test_sequencer.sv
 	yosys -q -p "read_slang $<; synth -top test_sequencer; check -assert"
 
 # What CI runs; the pending list is printed whatever the verdict
-test: rtl stress pytest
+test: rtl layout stress pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "---- $(SIGNOFF) run $$config ----"; \
@@ -52,11 +75,21 @@ pytest:
 # CPU seconds per whole-circuit cycle on one thread (recorded, not a gate).
 # signoff sim exits non-zero for the rows that need the model, so the rate is
 # read from the run's own log, and a missing log fails.
-speed: rtl
+speed: rtl layout
 	@for corner in tt ss_cold; do \
 		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 > /dev/null; \
 		$(PYTHON) -m iwami_sigma.speed build/signoff/iwami_sigma.sim.modulator $$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the corner crossings (recorded, not a gate)
+CROSSING_BENCHES := ron opamp_op stability bs_delay settling startup
+
+crossings: rtl layout
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim signoff/crossings/crossings.toml $$bench || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

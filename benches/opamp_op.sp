@@ -11,7 +11,8 @@ Iwami-Sigma op-amp operating point
 * DC feedback through 1 TH sets the summing nodes to 0.6 V, and a DC servo
 * through 1 TH on cmgate stands in for the refresh charge, which sets the output
 * common mode to VCM in operation. The open-loop gain is taken at 10 Hz, with the
-* loop broken at the op-amp gates and driven through 1 uF.
+* loop broken at the op-amp gates and driven through 1 uF. With the DC loop
+* closed, the gates sit one input offset apart.
 
 .subckt fixture_ota1 cint=2p csample=0.5p cload=50f
 * Supply, bias and static clocks
@@ -109,12 +110,17 @@ X2 fixture_ota2
 
 .nodeset v(x1.ib)={vdd-0.9} v(x2.ib)={vdd-0.9}
 
+* The refresh capacitors' switch nodes made the matrix singular at ff,
+* 1.95 V and -40 C, so every node gets 1 Tohm to ground
+.options rshunt=1e12
 
 .control
 op
 
 * Devices that must stay saturated, with their models
-set pdevices = ( xmb xmt xmlp xmln xm7p xm7n )
+set pdevices = ( xmb xmt xm7p xm7n )
+set bleed1 = ( xmlp xmln )
+set bleed2 = ( xmlp2 xmlp4 xmln2 xmln4 )
 set ldevices = ( xm1p xm1n )
 set ndevices = ( xmdp xmdn xmxp xmxn xm6p xm6n )
 
@@ -123,7 +129,12 @@ foreach opamp 1 2
   let outcm = (v(x{$opamp}.outp) + v(x{$opamp}.outn))/2 - v(x{$opamp}.vcm)
   let incm = (v(x{$opamp}.gatep) + v(x{$opamp}.gaten))/2 - 0.6
   let margin = 10
-  foreach device $pdevices
+  if $opamp = 1
+    set bleed = ( $bleed1 )
+  else
+    set bleed = ( $bleed2 )
+  end
+  foreach device $pdevices $bleed
     let vds = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
     let vdsat = @m.x{$opamp}.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
     let spare = (vds - vdsat)*vdsat/abs(vdsat)
@@ -147,12 +158,14 @@ foreach opamp 1 2
       let margin = spare
     end
   end
+  let offset_mv = 1000*abs(v(x{$opamp}.gatep) - v(x{$opamp}.gaten))
   let valid{$opamp} = 0
   if abs(outcm) < 0.01 & abs(incm) < 0.01
     let valid{$opamp} = 1
     echo "ota$opamp"
     echo "vds_margin_min_v = $&margin"
     echo "supply_ua = $&supply_ua"
+    echo "offset_mv = $&offset_mv"
   end
 end
 

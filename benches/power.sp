@@ -11,6 +11,9 @@ RINP  INPS  INP 200
 RINN  INNS  INN 200
 VTEST TEST  0 0
 
+* KLU takes about a fifth less time than the default solver here
+.options klu
+
 .control
 save v(sup) i(vsup) v(refps) i(brefp) v(refns) i(brefn) v(vcms) i(bvcm) v(ibias)
 tran 10n 34.375u
@@ -28,6 +31,21 @@ let reference_uw = reference_w*1e6
 let bias_uw = bias_w*1e6
 let total_uw = (supply_w + reference_w + bias_w)*1e6
 print supply_uw static_uw switching_uw reference_uw bias_uw total_uw
+
+* reference currents, out of each bench source into the pin
+let irefp = -i(brefp)
+let irefn = -i(brefn)
+let irefp_abs = abs(irefp)
+let irefn_abs = abs(irefn)
+meas tran irefp_avg avg irefp     from=18.75u to=31.25u
+meas tran irefn_avg avg irefn     from=18.75u to=31.25u
+meas tran irefp_pk  max irefp_abs from=18.75u to=31.25u
+meas tran irefn_pk  max irefn_abs from=18.75u to=31.25u
+let vrefp_avg_ua  = irefp_avg*1e6
+let vrefn_avg_ua  = irefn_avg*1e6
+let vrefp_peak_ua = irefp_pk*1e6
+let vrefn_peak_ua = irefn_pk*1e6
+print vrefp_avg_ua vrefn_avg_ua vrefp_peak_ua vrefn_peak_ua
 .endc
 
 .end

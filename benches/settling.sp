@@ -1,10 +1,26 @@
 * First integrator settling on its largest steps, with its real loads
+* ------------------------------------------------------------------------------
+* settling.sp    First integrator settling after a reset and in operation
+* ------------------------------------------------------------------------------
 
 .include design/integrator1.sp
 .include design/integrator2.sp
 
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+
+* phase2 is the integrating phase. The second run holds it three times longer,
+* and its steps give the settled value of each step of the first run.
 .param period = 390.625n
 .param ramp   = 2u
+.param phase2 = {period/2}
+.param cycle  = {period/2 + phase2}
+.param middle = {period/2 + phase2/2}
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and references
+* ------------------------------------------------------------------------------
 
 VSUP  SUP   0 PWL(0 0 {ramp} {vdd})
 RSUP  SUP   VDD 1
@@ -18,32 +34,44 @@ IBIAS 0 IBS PWL(0 0 {ramp} 10u)
 RIBS  IBS 0 10meg
 RIB   IBS IBIAS 1k
 
-VCK   CK01 0 PULSE(0 1 0 1n 1n {period/2-1n} {period})
+* ------------------------------------------------------------------------------
+* Clock, reset, input and bit
+* ------------------------------------------------------------------------------
+
+* RST_N rises in cycle 12, seven cycles after the supply ramp, when the
+* op-amp output common modes have settled
+VCK   CK01 0 PULSE(0 1 0 1n 1n {period/2-1n} {cycle})
 BCLK  CLKS 0 V = v(CK01)*v(SUP)
 RCLK  CLKS CLK 50
-VRST  RS01 0 PWL(0 0 {8.25*period} 0 {8.25*period+1n} 1)
+VRST  RS01 0 PWL(0 0 {12*cycle+period/4} 0 {12*cycle+period/4+1n} 1)
 BRST  RSTS 0 V = v(RS01)*v(SUP)
 RRST  RSTS RST_N 50
 
 * Largest steps, x = +0.9 FS with v = -1 and -0.9 FS with v = +1, in cycles
-* 8 to 11 just after the reset and again in cycles 16 to 19, after four
-* cycles of x = 0; the modulator counts from 16 cycles after RST_N rises
-VXIN  XIN 0 PWL(0 0.9 {8.75*period} 0.9 {8.75*period+1n} -0.9 {9.75*period} -0.9 {9.75*period+1n} 0.9
-+ {10.75*period} 0.9 {10.75*period+1n} -0.9 {11.75*period} -0.9 {11.75*period+1n} 0
-+ {15.75*period} 0 {15.75*period+1n} 0.9 {16.75*period} 0.9 {16.75*period+1n} -0.9
-+ {17.75*period} -0.9 {17.75*period+1n} 0.9 {18.75*period} 0.9 {18.75*period+1n} -0.9)
+* 12 to 15 right after the reset and in cycles 18 to 21 after two cycles of
+* x = 0. x changes in the integrating phase and v early in the sampling phase.
+VXIN  XIN 0 PWL(0 0.9 {12*cycle+middle} 0.9 {12*cycle+middle+1n} -0.9
++ {13*cycle+middle} -0.9 {13*cycle+middle+1n} 0.9 {14*cycle+middle} 0.9 {14*cycle+middle+1n} -0.9
++ {15*cycle+middle} -0.9 {15*cycle+middle+1n} 0 {17*cycle+middle} 0 {17*cycle+middle+1n} 0.9
++ {18*cycle+middle} 0.9 {18*cycle+middle+1n} -0.9 {19*cycle+middle} -0.9 {19*cycle+middle+1n} 0.9
++ {20*cycle+middle} 0.9 {20*cycle+middle+1n} -0.9)
 BINP  INPS  0 V = (0.5 + 0.5*v(XIN)/{vdd})*v(SUP)
 BINN  INNS  0 V = (0.5 - 0.5*v(XIN)/{vdd})*v(SUP)
 RINP  INPS  INP 200
 RINN  INNS  INN 200
-VBIT  BIT01 0 PWL(0 0 {9.1*period} 0 {9.1*period+1n} 1 {10.1*period} 1 {10.1*period+1n} 0
-+ {11.1*period} 0 {11.1*period+1n} 1 {12.1*period} 1 {12.1*period+1n} 0 {13.1*period} 0 {13.1*period+1n} 1
-+ {14.1*period} 1 {14.1*period+1n} 0 {15.1*period} 0 {15.1*period+1n} 1 {16.1*period} 1 {16.1*period+1n} 0
-+ {17.1*period} 0 {17.1*period+1n} 1 {18.1*period} 1 {18.1*period+1n} 0 {19.1*period} 0 {19.1*period+1n} 1)
+VBIT  BIT01 0 PWL(0 0 {13*cycle+period/10} 0 {13*cycle+period/10+1n} 1
++ {14*cycle+period/10} 1 {14*cycle+period/10+1n} 0 {15*cycle+period/10} 0 {15*cycle+period/10+1n} 1
++ {16*cycle+period/10} 1 {16*cycle+period/10+1n} 0 {17*cycle+period/10} 0 {17*cycle+period/10+1n} 1
++ {18*cycle+period/10} 1 {18*cycle+period/10+1n} 0 {19*cycle+period/10} 0 {19*cycle+period/10+1n} 1
++ {20*cycle+period/10} 1 {20*cycle+period/10+1n} 0 {21*cycle+period/10} 0 {21*cycle+period/10+1n} 1)
 BV    VS  0 V = v(BIT01)*v(SUP)
 BVB   VBS 0 V = (1 - v(BIT01))*v(SUP)
 RV    VS  V  200
 RVB   VBS VB 200
+
+* ------------------------------------------------------------------------------
+* First integrator and its loads
+* ------------------------------------------------------------------------------
 
 XBIAS VDD 0 IBIAS VCMI IB1 IB2 IB3 bias
 XCLK  VDD 0 CLK P1 P1B P2 P2B P1E P1EB P2E P2EB clock_gen
@@ -58,15 +86,15 @@ RBS   BS BSL 100
 CBS   BSL 0 2p
 
 * 0.1% of the step is 0.5 mV, so voltages are solved to 0.1 mV
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 .control
 save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(xint1.bpp) v(xint1.bpn)
-tran 0.5n 7.9u 0 0.5n
-meas tran sump_min min v(xint1.sump) from=2u to=7.9u
-meas tran sumn_min min v(xint1.sumn) from=2u to=7.9u
-meas tran bpp_min  min v(xint1.bpp)  from=2u to=7.9u
-meas tran bpn_min  min v(xint1.bpn)  from=2u to=7.9u
+tran 0.5n 8.6u 0 0.5n
+meas tran sump_min min v(xint1.sump) from=2u to=8.6u
+meas tran sumn_min min v(xint1.sumn) from=2u to=8.6u
+meas tran bpp_min  min v(xint1.bpp)  from=2u to=8.6u
+meas tran bpn_min  min v(xint1.bpn)  from=2u to=8.6u
 let vsum_min_v = sump_min
 if sumn_min lt vsum_min_v
   let vsum_min_v = sumn_min
@@ -82,6 +110,14 @@ let y1 = v(y1p) - v(y1n)
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt y1
+
+* held integrating phases, up to the end of the last timed step
+alterparam phase2 = 585.9375n
+reset
+save v(y1p) v(y1n)
+tran 0.5n 17.2u 0 5n
+let y1 = v(y1p) - v(y1n)
+wrdata settling_long.txt y1
 .endc
 
 .end

@@ -4,6 +4,11 @@
 .include build/stress/edges.inc
 .include build/stress/save.inc
 
+* RST_N pulses low in cycle 44, with the integrators clamped and the input
+* still at -1 FS, and again in cycle 67, after test mode
+.param reset_pulse_1 = {44.25*period}
+.param reset_pulse_2 = {67.25*period}
+
 * input in FS: +1 from cycle 32, -1 from 40, 0 from 48
 VXIN  XIN 0 PWL(0 0 {32.25*period} 0 {32.25*period+1n} 1 {40.75*period} 1 {40.75*period+1n} -1
 + {48.75*period} -1 {48.75*period+1n} 0)
@@ -17,6 +22,8 @@ VTS   TS01  0 PWL(0 0 {48.75*period} 0 {48.75*period+1n} 1 {64.75*period} 1 {64.
 BTEST TESTS 0 V = v(TS01)*v(SUP)
 RTEST TESTS TEST 50
 
+* The default solver is kept: with KLU the run stopped on a time step too
+* small at test entry, within the 10 ps steps.
 .control
 tran 2n 28.125u
 write stress.raw

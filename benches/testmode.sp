@@ -11,6 +11,9 @@ RTEST TESTS TEST 50
 
 .options reltol=2e-3
 
+* KLU takes about a fifth less time than the default solver here
+.options klu
+
 .control
 save v(bs) v(done) v(fail) v(vdd)
 tran 10n 125u

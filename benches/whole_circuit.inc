@@ -10,6 +10,8 @@
 .param ramp    = 2u
 .param release = {32.25*period}
 .param clock_stop = 1
+.param reset_pulse_1 = 1
+.param reset_pulse_2 = 2
 
 * ------------------------------------------------------------------------------
 * Supply and bench references, ramped together
@@ -38,7 +40,11 @@ RIB   IBS IBIAS 1k
 VCK   CK01 0 PULSE(0 1 0 1n 1n {period/2-1n} {period})
 BCLK  CLKS 0 V = v(CK01)*v(SUP)*u({clock_stop}-time)
 RCLK  CLKS CLK 50
-VRST  RS01 0 PWL(0 0 {release} 0 {release+1n} 1)
+* Two one-cycle reset pulses, placed past the end of the run unless a bench
+* redefines reset_pulse_1 and reset_pulse_2 after this file
+VRST  RS01 0 PWL(0 0 {release} 0 {release+1n} 1
++ {reset_pulse_1} 1 {reset_pulse_1+1n} 0 {reset_pulse_1+period} 0 {reset_pulse_1+period+1n} 1
++ {reset_pulse_2} 1 {reset_pulse_2+1n} 0 {reset_pulse_2+period} 0 {reset_pulse_2+period+1n} 1)
 BRST  RSTS 0 V = v(RS01)*v(SUP)
 RRST  RSTS RST_N 50
 

@@ -278,6 +278,24 @@ XMS48     S4B TH S4Y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 XMS49     S4 S4B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS410    S4 S4B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* A TH or TL edge couples into the select outputs through the overlap of its
+* devices and lifts a high output above VDD. A MOS capacitor on each output
+* divides the kick.
+XCS1      VSS S1B VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ about 20 fF when high
+XCS2      VSS S2B VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS3      VSS S3B VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCS4      VSS S4B VSS VSS sky130_fd_pr__nfet_01v8 L=1.2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+
+* The devices of output_clamp, drawn in this cell's own device rows
+XMCL1     OUTP OUTP CLP VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 10 uA at 1.5 V, ff_hot
+XMCL2     CLP CLP OUTN VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCL3     OUTN OUTN CLN VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMCL4     CLN CLN OUTP VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
@@ -288,22 +306,7 @@ XMRS3     OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0
 XMRS4     OUTP RST_N OUTN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The summing nodes are held at VCMI, so their common mode starts right
 * when RST_N rises instead of converging over tens of cycles.
-XMRS5     SUMP RST VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ summing node to VCMI
-XMRS6     SUMN RST VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-CWSP SUMP VSS 30f
-CWSN SUMN VSS 30f
-CWBP BPP VSS 20f
-CWBN BPN VSS 20f
-CWAP TAP VSS 15f
-CWAN TAN VSS 15f
-CWBBP TBP VSS 10f
-CWBBN TBN VSS 10f
-CWOP OUTP VSS 40f
-CWON OUTN VSS 40f
+XMRS5     SUMP RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ low Vt, holds the node with 0.9 V of drive at ss_cold
+XMRS6     SUMN RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends integrator1

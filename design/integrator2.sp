@@ -142,6 +142,12 @@ XMB13     QB QBB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=
 XMB14     QB QBB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
+* Output clamp
+* ------------------------------------------------------------------------------
+
+XCLAMP    OUTP OUTN VSS output_clamp
+
+* ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
 
@@ -151,8 +157,8 @@ XMRS3     OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0
 XMRS4     OUTP RST_N OUTN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The summing nodes are held at VCMI, so their common mode starts right
 * when RST_N rises instead of converging over tens of cycles.
-XMRS5     SUMP RST VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ summing node to VCMI
-XMRS6     SUMN RST VCMI VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS5     SUMP RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ low Vt, holds the node with 0.9 V of drive at ss_cold
+XMRS6     SUMN RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

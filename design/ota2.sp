@@ -13,10 +13,18 @@ XM1P  stagep INP    tail   VDD  sky130_fd_pr__pfet_01v8_lvt  L=1.5  W=60   nf=6 
 XM1N  stagen INN    tail   VDD  sky130_fd_pr__pfet_01v8_lvt  L=1.5  W=60   nf=6  ad=8.7    as=11.6   pd=61.74  ps=82.32  $ long for low gds
 
 * Start-up bleed
-* One unit feeds each first-stage node, so the output stage still pulls down
-* when a high input common mode starves the pair at power-up.
-XMLP  stagep IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1 unit, 2.5 uA
-XMLN  stagen IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1 unit, 2.5 uA
+* A small current feeds each first-stage node, so the output stage still
+* pulls down when a high input common mode starves the pair at power-up. Its
+* mismatch is an input offset against the pair's small gm, so each bleed is
+* two stacks of two units, the current of one unit on four times its area.
+XMLP1 bleedp IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two stacks of two units, 2.5 uA
+XMLP2 stagep IB     bleedp VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ four times the area of one unit
+XMLP3 bleedp IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMLP4 stagep IB     bleedp VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMLN1 bleedn IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two stacks of two units, 2.5 uA
+XMLN2 stagen IB     bleedn VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ four times the area of one unit
+XMLN3 bleedn IB     VDD    VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMLN4 stagen IB     bleedn VDD  sky130_fd_pr__pfet_01v8      L=1    W=4    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Split loads
 * The cross-coupled devices cancel 13/14 of the diode conductance for the

@@ -12,9 +12,13 @@ their op-amps. modulator wires them to the bias block, the clock generator,
 the comparator and the test sequencer. The sequencer runs in Icarus through
 ngspice's d_cosim, behind one-threshold input bridges and CMOS output buffers.
 
-Each figure in these notes names the bench and corner that made it. Every
-figure comes from the schematic, with estimated wire loads. No block is drawn
-yet, so no figure comes from an extracted layout.
+bootstrap_switch, ota1 and integrator1 (holding ota1 and two bootstrap_switch
+instances) are drawn by Magic scripts under layout/ and signed off as cells of
+kind analog in signoff/bootstrap_switch.toml, signoff/ota1.toml and
+signoff/integrator1.toml.
+
+Each figure in these notes names the bench and corner that made it, and
+whether it comes from the schematic or from an extracted layout.
 
 2. Design failures
 ==================
@@ -101,6 +105,37 @@ Each failure met during design is listed with its cause and fix.
   netlist, and takes 10 ps steps only at power-up and from the release of
   RST_N onwards.
 
+2.5 Overload, reset and mismatch
+--------------------------------
+
+- At +/-1 FS the loop overloaded and the op-amp outputs sat at the rails,
+  where the phase edges kicked them 0.12 V past. Each integrator output now
+  carries output_clamp, two diode-connected nfet_01v8 (W = 5, L = 1) in series
+  each way. At ff_hot the pair conducts 1 uA at 1.2 V and 10 uA at 1.5 V of
+  differential output, and 24 nA at the 0.9 V peak of normal operation. In
+  the stress run at ff_hot the overloaded y2 rested at 1.3 V to 1.45 V, and
+  every op-amp output stayed at least 0.13 V inside the rails.
+- The reset switches of the summing nodes were regular-Vt NMOS of W = 1 with
+  0.9 V of gate drive above VCMI at ss_cold, too weak to hold the nodes. The
+  op-amp sat saturated in reset with 0.15 V between its inputs, and RST_N
+  rising started the integrator from a 0.33 V differential kick. The devices
+  are now nfet_01v8_lvt of W = 2 in both integrators, and the first steps
+  after the release went from 193 ns to 142 ns at ss_cold in the old settling
+  bench, with no other change. The output common mode also needs about seven
+  cycles after the supply ramp to settle, so the settling bench now releases
+  RST_N in cycle 12, as the modulator benches do in cycle 32.
+- ota2's worst input offset over ten mismatch samples at tt was 5.2 mV
+  (opamp_op bench), above the 5 mV of its own row. Doubling its load devices
+  gave 5.05 mV, so the loads were not the cause. The start-up bleed of one
+  2.5 uA unit (W = 4, L = 1) is an offset current against the small gm of
+  ota2's pair. Two series units halved the current and the offset, but took
+  ota2's phase margin at ff_hot to 60.2 deg. Two parallel stacks of two units
+  keep 2.5 uA on four times the area, and the worst offset is now 3.36 mV
+  (ota1), with 67.7 deg of margin at ff_hot.
+- The opamp_op fixture found no operating point at ff, 1.95 V and -40 C, with
+  a singular matrix at the refresh capacitors' switch nodes. 1 Tohm from
+  every node to ground (rshunt) mends it.
+
 3. Rows not yet met
 ===================
 
@@ -129,9 +164,29 @@ measured it. All figures come from the schematic.
    is the n-well of the recharge PMOS in the second integrator's bootstrapped
    switch, whose top plate falls 0.31 V below VDD. An output clamp or an
    overload detector that resets the integrators is the next step.
+4. Fourth run, with output_clamp on both integrators, the stronger summing
+   node reset switches and the RST_N pulses in cycles 44 and 67: 2.022 V,
+   0.259 V and 0.073 V. The overload mechanism is gone and well_forward is
+   met. Two mechanisms remain. At test entry a TH or TL edge of about 0.3 ns
+   couples through the gate overlap of the select devices and lifts S4B and
+   S2B 73 mV and 69 mV above VDD, which gives 2.022 V gate-source on XMS49.
+   At the start of each sampling phase with the input at full scale, the
+   fast fall of ckb in the first integrator's bootstrapped switches dips the
+   boosted gate 37 mV below VSS while the top plate rises 27 mV above VDD,
+   which gives 2.012 V gate-source on the recharge PMOS XM8.
+5. Fifth run, with 20 fF on each select output S1B to S4B and, in a scratch
+   copy, XM2 of bootstrap_switch lengthened to L = 0.35 to slow the fall of
+   ckb: 2.010 V, 0.259 V and 0.054 V. The select outputs now reach 54 mV and
+   52 mV above VDD, less than the capacitive division alone predicts, so the
+   coupling is not through the output node alone. XM8 moved only from
+   2.0117 V to 2.0102 V, so the longer XM2 was not kept. The capacitors are
+   kept. The largest drain-source voltage is 2.207 V (XMTL1 in the first
+   integrator's test-level logic) and the largest junction reverse voltage
+   3.144 V (the bootstrap cascode XM17), both recorded for the absolute
+   maximum ratings. The rows stay in signoff/pending with these figures.
 
-3.2 settling (settling bench, ss_cold), now met
------------------------------------------------
+3.2 settling (settling bench, ss_cold), met
+-------------------------------------------
 
 1. First run: 193 ns, with the largest steps in the first cycles after RST_N
    rose. The summing nodes sat at 0.83 V, 0.15 V above VCMI, and the op-amp
@@ -148,8 +203,13 @@ measured it. All figures come from the schematic.
    The same bench still takes them in cycles 8 to 11 and prints that figure
    as settle_after_reset_ns, which no row judges. The bench itself then gave
    settle_ns = 137.4 ns and settle_after_reset_ns = 193.3 ns at ss_cold, and
-   103.7 ns and 105.4 ns at tt. The row is met, and the slow first cycles
-   after a reset remain an open item of the reset design.
+   103.7 ns and 105.4 ns at tt.
+4. Each step is now timed against its settled value, the same step with its
+   integrating phase held three times longer in a second run of the bench,
+   and settle_ns is the worst over every timed step, those right after the
+   reset included. With the reset mended (section 2.5) the bench gave 136.8 ns
+   right after the reset and 135.2 ns in operation at ss_cold, on the
+   schematic. settle_after_reset_ns is now a row of its own.
 
 4. Simulation speed
 ===================
@@ -188,3 +248,110 @@ against the defaults in a 60-cycle trial at tt.
 The whole .ci/run on a clean clone took 36 minutes of wall time and 200 CPU
 minutes on eight hardware threads, with one other simulation beside it for
 its first five minutes.
+
+5. Corner crossings
+===================
+
+Each block's shortest bench was run once at the crossings below with
+``make crossings`` (configuration signoff/crossings/crossings.toml), on the
+schematic with the output clamps and the mended reset, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+   * - ff_cold_high
+     - ff, 1.95 V, -40 C, low
+   * - ff_hot_low
+     - ff, 1.6 V, 125 C, low
+   * - ss_cold_passive_low
+     - ss, 1.6 V, -40 C, low
+   * - ff_hot_passive_high
+     - ff, 1.95 V, 125 C, high
+   * - sf_cold
+     - sf, 1.6 V, -40 C, typical
+   * - fs_hot
+     - fs, 1.6 V, 125 C, typical
+
+The worst figure of each bench over the six crossings is given below, with
+the crossing that gave it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Crossing
+   * - ron_max_ohm
+     - 177.3 ohm
+     - fs_hot
+   * - boost_min_v
+     - 1.323 V
+     - ff_hot_low
+   * - a0_db
+     - 63.4 dB
+     - fs_hot
+   * - vds_margin_min_v
+     - 0.056 V
+     - sf_cold
+   * - pm_deg
+     - 67.4 deg
+     - ff_hot_low
+   * - cm_pm_deg
+     - 107.9 deg
+     - ff_hot_low
+   * - bs_delay_ns
+     - 17.7 ns
+     - ss_cold_passive_low
+   * - nonoverlap_min_ns
+     - 2.44 ns
+     - ff_cold_high
+   * - settle_ns
+     - 132.8 ns
+     - ff_hot_passive_high
+   * - vsum_min_v
+     - 0.061 V
+     - ff_hot_passive_high
+   * - settle_cycles (start-up)
+     - 5
+     - ss_cold_passive_low, sf_cold
+
+Every block worked at every crossing. The one failure was the opamp_op
+fixture at ff_cold_high, which found no operating point (section 2.5), and
+after the mend it gave 65.4 dB and 0.525 V of margin there. No crossing
+became a row.
+
+6. Recorded runs
+================
+
+The modulator bench at +0.8 FS, ff_hot, on the schematic with the output
+clamps (``signoff sim signoff/iwami_sigma.toml modulator --corner ff_hot --at
+vin_fs=0.8``), gave the figures below against the ideal loop started from the
+cleared states at the release of RST_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Ideal loop
+   * - Mean error
+     - 0.0031 FS
+     - 0.0031 FS
+   * - Mean of y1
+     - 0.395 FS
+     - 0.397 FS
+   * - Peak of y1
+     - 0.852 FS
+     - 0.700 FS
+   * - Peak of y2
+     - 1.138 FS
+     - 0.750 FS
+
+The states are read late in each sampling phase. The transistor loop started
+the count from other states than the ideal one (y2 was 0.749 FS at the first
+counted cycle), so the peaks differ in trajectory as well as in circuit
+error. At 1.14 V of differential output the y2 clamp carries about 0.3 uA at
+ff_hot, and the mean error equals the ideal loop's, so no clipping was seen
+in this run. A tone at 0.8 FS has not been run on transistors.

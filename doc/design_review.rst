@@ -7,8 +7,9 @@ Iwami-Sigma design review findings
 
 The architecture was reviewed before design work by readers who had only the
 specification and the architecture. Each finding below was shown with a failing case
-and led to a change of the architecture. A second review added case S1.
-No limit was eased for any of them.
+and led to a change of the architecture. A second review added case S1, and
+a review of the first cut, read as netlists, benches and run logs, added Q1
+to Q12. No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -120,3 +121,101 @@ signoff/iwami_sigma.toml.
        with its fitted nonlinearity, and the SNDR run uses a tone below
        6.6 kHz so that the third harmonic falls in band.
      - not built: the model is listed in signoff/pending with this rule
+   * - Q1
+     - At +1 FS one comparator decision taken the wrong way sends y2, then
+       y1, to the rails, and the phase edges kick the outputs 0.12 V past
+       them, which gives 2.095 V on the comparator input pair and the CMFB
+       switches at ff_hot.
+     - high
+     - Each integrator output carries output_clamp, two diode-connected NMOS
+       in series each way, which conducts above about 1.4 V of differential
+       output at ff_hot and keeps an overloaded output about 0.2 V inside the
+       rails. The stress bench lists the five worst devices or nodes of each
+       figure with their instants.
+     - stress bench at ff_hot (rows gate_stress and gate_node_rails, still
+       open in signoff/pending for the mechanisms Q9 and the bootstrapped
+       switch's turn-on, section 3.1 of the design notes)
+   * - Q2
+     - With y1 at a rail the second integrator's bootstrapped switch forward
+       biases its recharge PMOS n-well by 0.311 V.
+     - medium
+     - Mended with Q1: y1 stays clear of the rails. The largest well forward
+       bias is now that of the first integrator's switches at power-up.
+     - stress bench (row well_forward, met)
+   * - Q3
+     - After RST_N rises the summing nodes sit 0.15 V above VCMI and the first
+       steps take 193 ns at ss_cold.
+     - high
+     - The reset switches on the summing nodes were regular-Vt NMOS with
+       0.9 V of drive at ss_cold and did not hold the nodes, so the op-amp sat
+       saturated in reset. They are now low-Vt and twice as wide. The
+       settling bench releases RST_N seven cycles after the supply ramp, once
+       the output common modes have settled.
+     - settling bench at ss_cold and ss_hot (row settle_after_reset)
+   * - Q4
+     - CI took about 200 CPU minutes before extraction, the model and the
+       faults were added.
+     - high
+     - KLU in every whole-circuit transient but the stress bench, a shorter
+       held-phase settling run, and rows kept whole.
+     - design notes, section on simulation speed
+   * - Q5
+     - The stress scan reported no drain-source or junction reverse voltage.
+     - medium
+     - The scan prints vds_max_v and junction_reverse_max_v with the worst
+       devices and their instants.
+     - stress bench; tests/test_stress.py
+   * - Q6
+     - The reference impedance that the modulator tolerates is not known.
+     - medium
+     - The power bench prints the average and peak current of VREFP and
+       VREFN.
+     - power bench; the run at a higher reference impedance is not made yet
+       and is listed in signoff/pending
+   * - Q7
+     - The op-amps' gain rests on a small difference of two conductances, and
+       mismatch was never simulated.
+     - medium
+     - A0 and input offset of each op-amp with ten mismatch samples at tt.
+       ota2's start-up bleed now uses four times the area for the same
+       current, which brought its worst offset from 5.2 mV to under 2 mV.
+     - opamp_op bench (rows opamp_gain_mismatch and opamp_offset)
+   * - Q8
+     - No RST_N pulse during overload or after it.
+     - medium
+     - The stress bench pulses RST_N low in cycle 44, with the input at
+       -1 FS and the integrators clamped, and again in cycle 67.
+     - stress bench
+   * - Q9
+     - At test entry a fast TH or TL edge lifts S4B and S2B above VDD through
+       the gate overlap of their devices.
+     - high
+     - A 20 fF capacitor on each select output cut the excursion from 73 mV
+       to 54 mV. The remaining excursion is open.
+     - stress bench (row gate_node_rails, open)
+   * - Q10
+     - The modulator command pasted design/integrator1.sp after the listed
+       netlist, so a drawn integrator1 would not be simulated.
+     - high
+     - The command drops from its own text every subcircuit that
+       $SIGNOFF_NETLIST defines, and refuses a deck that defines a cell twice.
+       integrator1 is a listed cell.
+     - tests/test_deck.py
+   * - Q11
+     - settle_ns timed only steps 16 cycles after the reset, each against its
+       value 1 ns before CLK rises.
+     - high
+     - settle_ns is the worst over every timed step, those right after the
+       reset included, each timed against the same step with its integrating
+       phase held three times longer. A step still moving at the phase end
+       reads the whole window.
+     - settling bench; tests/test_settling.py
+   * - Q12
+     - A clamp could clip the 0.84 FS peak of y1 at a 0.8 FS tone while the DC
+       rows pass.
+     - medium
+     - The modulator bench prints the ideal loop's peaks beside the measured
+       ones, and one run at +0.8 FS is recorded in the design notes. The
+       clamp's effect on the gain at the peak swing is not a row yet, and the
+       op-amp output limit is not yet in the model.
+     - modulator bench; clamp row and model listed in signoff/pending

@@ -31,3 +31,19 @@ def density(values):
 def mean_fs(values):
     """Bitstream mean in FS units, where a one stands for +1 FS and a zero for -1 FS."""
     return 2 * density(values) - 1
+
+
+def ideal_loop(x, cycles, y1=0.0, y2=0.0):
+    """Bits and states of the ideal loop at input x (FS), from the given states.
+
+    v = sign(y2), y1 += (x - v)/4, y2 += y1/2 - v/4, so the states listed are
+    those at which each bit is decided."""
+    x = np.broadcast_to(np.asarray(x, dtype=float), (cycles,))
+    bit = np.zeros(cycles, dtype=int)
+    first = np.zeros(cycles)
+    second = np.zeros(cycles)
+    for n in range(cycles):
+        v = 1.0 if y2 >= 0 else -1.0
+        bit[n], first[n], second[n] = int(v > 0), y1, y2
+        y1, y2 = y1 + (x[n] - v) / 4, y2 + y1 / 2 - v / 4
+    return bit, first, second

@@ -32,6 +32,41 @@ def expand(path, root, seen=()):
     return "\n".join(lines) + "\n"
 
 
+SUBCKT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+
+
+def defined_cells(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return [name.lower() for name in SUBCKT.findall(text)]
+
+
+def drop_cells(text, names):
+    """The text without its own definitions of the named subcircuits."""
+    names = {name.lower() for name in names}
+    kept, skipping = [], None
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if skipping is None and head == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = words[1].lower()
+        elif skipping is not None and head == ".ends":
+            skipping = None
+        elif skipping is None:
+            kept.append(line)
+    if skipping is not None:
+        raise MeasurementError(f"subcircuit {skipping} has no '.ends'")
+    return "\n".join(kept) + "\n"
+
+
+def check_single_definitions(text):
+    """Raise if any subcircuit is defined more than once."""
+    seen = set()
+    for name in defined_cells(text):
+        if name in seen:
+            raise MeasurementError(f"subcircuit {name} is defined twice in the deck")
+        seen.add(name)
+
+
 def link_cosim(text, folder):
     """Point each Icarus model at a link in the run folder, because ngspice lowers the case of sim_args."""
     count = 0

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, MeasurementError
-from .bitstream import bits, density, mean_fs
-from .deck import expand, link_cosim, run
+from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, RESET_RELEASE_CYCLE, MeasurementError
+from .bitstream import bits, density, ideal_loop, mean_fs
+from .deck import check_single_definitions, defined_cells, drop_cells, expand, link_cosim, run
 from .waveform import read_table, sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ VTEST TEST 0 0
 
 * a looser relative tolerance than the default saves a fifth of the time
 * points, and the bit decisions do not depend on it
-.options reltol=2e-3
+.options reltol=2e-3 klu
 
 .control
 save {vectors}
@@ -46,7 +46,15 @@ rusage all
 
 
 def deck(header, netlist, vin_fs, folder):
-    body = expand(ROOT / "benches" / "whole_circuit.inc", ROOT)
+    """The whole-modulator deck, with every cell that the netlist defines taken from it alone."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist}: no such netlist")
+    listed = defined_cells(netlist.read_text(errors="replace"))
+    if not listed:
+        raise MeasurementError(f"{netlist} defines no subcircuit")
+    body = drop_cells(expand(ROOT / "benches" / "whole_circuit.inc", ROOT), listed)
+    check_single_definitions(netlist.read_text(errors="replace") + body)
     text = f"* Iwami-Sigma whole modulator at {vin_fs:+.3f} FS\n.include {header}\n.include {netlist}\n{body}"
     text += CONTROL.format(vin_fs=vin_fs, vectors=" ".join(f"v({name})" for name in VECTORS), stop=f"{CYCLES * PERIOD:.6e}")
     return link_cosim(text, folder)
@@ -59,6 +67,9 @@ def figures(table, vin_fs, vdd):
     held = (np.arange(FIRST_COUNTED_CYCLE, CYCLES) + 0.45) * PERIOD
     y1 = sample(table, "xmod.y1p", held) - sample(table, "xmod.y1n", held)
     y2 = sample(table, "xmod.y2p", held) - sample(table, "xmod.y2n", held)
+    # the ideal loop starts from the cleared states when RST_N rises
+    settle = FIRST_COUNTED_CYCLE - RESET_RELEASE_CYCLE
+    ideal_bits, ideal_y1, ideal_y2 = (values[settle:] for values in ideal_loop(vin_fs, settle + COUNTED_CYCLES))
     return {
         "mean_error_fs": abs(mean_fs(counted) - vin_fs),
         "mean_signed_error_fs": mean_fs(counted) - vin_fs,
@@ -68,6 +79,10 @@ def figures(table, vin_fs, vdd):
         "y1_mean_fs": float(y1.mean()),
         "y1_peak_fs": float(np.abs(y1).max()),
         "y2_peak_fs": float(np.abs(y2).max()),
+        "ideal_mean_error_fs": abs(mean_fs(ideal_bits) - vin_fs),
+        "ideal_y1_mean_fs": float(ideal_y1.mean()),
+        "ideal_y1_peak_fs": float(np.abs(ideal_y1).max()),
+        "ideal_y2_peak_fs": float(np.abs(ideal_y2).max()),
     }
 
 

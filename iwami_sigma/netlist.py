@@ -48,7 +48,9 @@ def _words(line):
 def read(paths, root=None):
     """Subcircuits and top-level instance lines of the given files, in order, with .include followed.
 
-    An include is looked for beside its file and then under root, as ngspice's sourcepath does."""
+    An include is looked for beside its file and then under root, as ngspice's sourcepath does.
+    The first definition of a subcircuit is kept, so a cell's extracted netlist given ahead of a
+    deck stands in for the schematic that the deck includes."""
     subcircuits, top, stack = {}, [], []
     queue = []
     for path in paths:
@@ -76,7 +78,7 @@ def read(paths, root=None):
             if not stack:
                 raise MeasurementError(f"'.ends' without '.subckt'")
             name, ports, body = stack.pop()
-            subcircuits[name] = (ports, body)
+            subcircuits.setdefault(name, (ports, body))
         elif head[0] in "xmdrc" and not head.startswith("."):
             (stack[-1][2] if stack else top).append(words)
     if stack:

@@ -13,9 +13,22 @@ from . import MeasurementError
 from .netlist import GROUND, devices
 from .waveform import read_raw
 
-SUPPLY_NODES = {"vdd"}
 RAIL_MARGIN = 0.03
 CHUNK = 20000
+LISTED = 5
+
+LABELS = {
+    "vgs": "gate-source voltage",
+    "vgd": "gate-drain voltage",
+    "vgb": "gate-bulk voltage",
+    "vds": "drain-source voltage",
+    "well": "well forward bias",
+    "junction": "junction forward bias",
+    "reverse": "junction reverse voltage",
+    "diode": "well diode forward bias",
+    "rail": "gate node beyond a rail",
+    "pin": "bench pin beyond a rail",
+}
 
 
 class Voltages:
@@ -23,6 +36,8 @@ class Voltages:
 
     def __init__(self, names, data):
         self.index = {name: column for column, name in enumerate(names)}
+        if "time" not in self.index:
+            raise MeasurementError("the raw file has no time vector")
         self.data = data
 
     def column(self, node):
@@ -38,12 +53,38 @@ class Voltages:
             yield np.hstack([block, np.zeros((len(block), 1))])
 
 
+class Worst:
+    """Largest value of one figure for each named item, with its instant."""
+
+    def __init__(self, labels):
+        self.labels = list(labels)
+        self.value = np.full(len(self.labels), -np.inf)
+        self.time = np.zeros(len(self.labels))
+
+    def update(self, values, time):
+        if not self.labels:
+            return
+        rows = values.argmax(axis=0)
+        peak = values[rows, np.arange(values.shape[1])]
+        better = peak > self.value
+        self.value[better] = peak[better]
+        self.time[better] = time[rows[better]]
+
+    def top(self, count=LISTED):
+        order = np.argsort(-self.value)[:count]
+        return [(float(self.value[i]), self.labels[i], float(self.time[i])) for i in order if np.isfinite(self.value[i])]
+
+    def __getitem__(self, index):
+        found = self.top(1)
+        return found[0][index] if found else (-np.inf, "")[index]
+
+
 def _fixed_bulk(device, supplies):
     return device.nodes[3] in supplies
 
 
 def scan(devices_found, voltages, supply="vdd"):
-    """Worst gate voltage, well and junction forward bias and gate-node rail excess over the run."""
+    """Per figure, the worst devices or nodes over the run with their instants."""
     fets = [device for device in devices_found if device.kind in ("nfet", "pfet")]
     diodes = [device for device in devices_found if device.kind == "diode"]
     if not fets:
@@ -62,34 +103,54 @@ def scan(devices_found, voltages, supply="vdd"):
     railed_columns = np.array([voltages.column(node) for node in railed], dtype=int)
     pin_columns = np.array([voltages.column(node) for node in pins], dtype=int)
     supply_column = voltages.column(supply)
-
-    worst = {key: (-np.inf, "") for key in ("vgate", "vgs", "vgd", "vgb", "well", "junction", "diode", "rail", "pin")}
-
-    def keep(key, values, labels):
-        if values.size and values.max() > worst[key][0]:
-            worst[key] = (float(values.max()), labels[int(values.argmax())])
+    time_column = voltages.column("time")
 
     names = [device.name for device in fets]
+    switched_names = [name for name, flag in zip(names, switched) if flag]
+    worst = {key: Worst(names) for key in ("vgate", "vgs", "vgd", "vgb", "vds", "junction", "reverse")}
+    worst["well"] = Worst(switched_names)
+    worst["diode"] = Worst([device.name for device in diodes])
+    worst["rail"] = Worst(railed)
+    worst["pin"] = Worst(pins)
+
     for block in voltages.chunks():
+        time = block[:, time_column]
         drain, gate, source, bulk = (block[:, columns[:, k]] for k in range(4))
-        for key, other in (("vgs", source), ("vgd", drain), ("vgb", bulk)):
-            stress = np.abs(gate - other).max(axis=0)
-            keep(key, stress, names)
-            keep("vgate", stress, names)
-        junction = np.maximum((bulk - source) * polarity, (bulk - drain) * polarity).max(axis=0)
-        keep("junction", junction, names)
-        keep("well", np.where(switched, junction, -np.inf), names)
+        stresses = {"vgs": np.abs(gate - source), "vgd": np.abs(gate - drain), "vgb": np.abs(gate - bulk)}
+        for key, values in stresses.items():
+            worst[key].update(values, time)
+        worst["vgate"].update(np.maximum(np.maximum(stresses["vgs"], stresses["vgd"]), stresses["vgb"]), time)
+        worst["vds"].update(np.abs(drain - source), time)
+        forward = np.maximum((bulk - source) * polarity, (bulk - drain) * polarity)
+        worst["junction"].update(forward, time)
+        worst["well"].update(forward[:, switched], time)
+        worst["reverse"].update(np.maximum((source - bulk) * polarity, (drain - bulk) * polarity), time)
         if len(diodes):
-            keep("diode", (block[:, diode_columns[:, 0]] - block[:, diode_columns[:, 1]]).max(axis=0), [d.name for d in diodes])
-        for key, chosen, labels in (("rail", railed_columns, railed), ("pin", pin_columns, pins)):
+            worst["diode"].update(block[:, diode_columns[:, 0]] - block[:, diode_columns[:, 1]], time)
+        for key, chosen in (("rail", railed_columns), ("pin", pin_columns)):
             if chosen.size:
                 level = block[:, chosen]
-                keep(key, np.maximum(level - block[:, [supply_column]], -level).max(axis=0), labels)
+                worst[key].update(np.maximum(level - block[:, [supply_column]], -level), time)
     if not switched.any():
         raise MeasurementError("no MOSFET sits in a switched well")
-    if not np.isfinite(worst["rail"][0]):
+    if not railed:
         raise MeasurementError("no gate node inside the circuit drives a device in a fixed well")
     return worst
+
+
+def report(worst, out=None):
+    """Figures, then the worst devices or nodes of each with their instants."""
+    out = out or sys.stdout
+    figures = [("vgate_max_v", "vgate"), ("vgs_max_v", "vgs"), ("vgd_max_v", "vgd"), ("vgb_max_v", "vgb"),
+               ("vds_max_v", "vds"), ("well_fwd_max_v", "well"), ("junction_fwd_max_v", "junction"),
+               ("junction_reverse_max_v", "reverse"), ("well_diode_fwd_max_v", "diode"),
+               ("gate_node_rail_excess_v", "rail"), ("pin_rail_excess_v", "pin")]
+    for name, key in figures:
+        if worst[key].top(1):
+            print(f"{name} = {worst[key][0]:.4f}", file=out)
+    for key, label in LABELS.items():
+        for rank, (value, item, time) in enumerate(worst[key].top(), start=1):
+            print(f"worst {label} {rank}: {item} {value:.4f} V at {time * 1e6:.5f} us", file=out)
 
 
 def main(argv=None):
@@ -109,18 +170,7 @@ def main(argv=None):
         print(f"stress: {error}", file=sys.stderr)
         return 1
     print(f"devices_scanned = {sum(d.kind in ('nfet', 'pfet') for d in found)}")
-    print(f"vgate_max_v = {worst['vgate'][0]:.4f}")
-    for key in ("vgs", "vgd", "vgb"):
-        print(f"{key}_max_v = {worst[key][0]:.4f}")
-    print(f"well_fwd_max_v = {worst['well'][0]:.4f}")
-    print(f"junction_fwd_max_v = {worst['junction'][0]:.4f}")
-    if np.isfinite(worst["diode"][0]):
-        print(f"well_diode_fwd_max_v = {worst['diode'][0]:.4f}")
-    print(f"gate_node_rail_excess_v = {worst['rail'][0]:.4f}")
-    if np.isfinite(worst["pin"][0]):
-        print(f"pin_rail_excess_v = {worst['pin'][0]:.4f}")
-    for key, label in (("vgs", "gate-source voltage"), ("vgd", "gate-drain voltage"), ("vgb", "gate-bulk voltage"), ("well", "well forward bias"), ("junction", "junction forward bias"), ("rail", "gate node beyond a rail"), ("pin", "bench pin beyond a rail")):
-        print(f"worst {label}: {worst[key][1]}", file=sys.stderr)
+    report(worst)
     return 0
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from iwami_sigma import PERIOD, MeasurementError
-from iwami_sigma.bitstream import bits, density, mean_fs
+from iwami_sigma.bitstream import bits, density, mean_fs, ideal_loop
 from iwami_sigma.modulator_bench import figures
 
 
@@ -82,3 +82,21 @@ def test_states_are_differential_in_fs():
     assert values["y1_first_fs"] == pytest.approx(0.3)
     assert values["y2_first_fs"] == pytest.approx(0.2)
     assert values["ones_density"] == pytest.approx(0.5)
+
+
+def test_ideal_loop_gives_the_test_counts():
+    for level, ones in ((0.375, 88), (-0.375, 40)):
+        bit, _, _ = ideal_loop(level, 16 + 128)
+        assert bit[16:].sum() == ones
+
+
+def test_ideal_loop_first_states_and_peaks():
+    bit, y1, y2 = ideal_loop(0.0, 4)
+    assert list(bit) == [1, 0, 0, 1]
+    assert list(y1) == pytest.approx([0.0, -0.25, 0.0, 0.25])
+    assert list(y2) == pytest.approx([0.0, -0.25, -0.125, 0.125])
+    high = figures(modulator_table([1, 1, 1, 0]), 0.5, 1.8)
+    low = figures(modulator_table([1, 0, 0, 0]), -0.5, 1.8)
+    assert high["ideal_mean_error_fs"] == pytest.approx(0.0)
+    assert high["ideal_y1_peak_fs"] == pytest.approx(0.625)
+    assert low["ideal_y1_peak_fs"] == pytest.approx(0.5)

@@ -120,3 +120,41 @@ def test_main_prints_figures_and_fails_without_raw(tmp_path, raw_writer, capsys)
     printed = capsys.readouterr().out
     assert "vgate_max_v = 1.9000" in printed
     assert "well_fwd_max_v = 0.0000" in printed
+
+
+def test_drain_source_and_reverse_junction(tmp_path):
+    # the inverters hold 1.8 V across their off devices
+    worst = scan_of(tmp_path, a=2.0, b=0.0, x1_well=0.0, x1_gate=0.0)
+    assert worst["vds"][0] == pytest.approx(2.0)
+    assert worst["vds"][1] == "x1.xmn"
+    assert worst["reverse"][0] == pytest.approx(2.0)
+    swapped = scan_of(tmp_path, c=0.0, d=2.1, x2_well=0.0)
+    assert swapped["vds"][0] == pytest.approx(2.1)
+    assert swapped["vds"][1] == "x2.xmn"
+
+
+def test_worst_list_gives_each_instant_in_order(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    data = np.zeros((3, len(NODES)))
+    data[:, 0] = [0.0, 1e-9, 2e-9]
+    data[:, NODES.index("vdd")] = 1.8
+    data[1, NODES.index("x2.gate")] = 2.2
+    data[2, NODES.index("x1.gate")] = 2.5
+    worst = scan(devices([tmp_path / "run.sp"]), Voltages(NODES, data))
+    listed = worst["vgate"].top()
+    assert [item for _, item, _ in listed[:2]] == ["x1.xmn", "x2.xmn"]
+    assert listed[0][2] == pytest.approx(2e-9)
+    assert listed[1][2] == pytest.approx(1e-9)
+    assert listed[0][0] == pytest.approx(2.5)
+
+
+def test_first_definition_of_a_cell_is_kept(tmp_path):
+    extracted = tmp_path / "inv.extracted.spice"
+    extracted.write_text(".subckt inv Y A VDD VSS\nX0 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+                         "X1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    (tmp_path / "run.sp").write_text(NETLIST)
+    found = {device.name for device in devices([extracted, tmp_path / "run.sp"])}
+    assert {"x3.x0", "x3.x1", "x3.x2"} <= found
+    assert "x3.xmp" not in found
+    schematic_first = {device.name for device in devices([tmp_path / "run.sp", extracted])}
+    assert "x3.xmp" in schematic_first and "x3.x2" not in schematic_first
