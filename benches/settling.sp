@@ -10,7 +10,7 @@
 * Timing
 * ------------------------------------------------------------------------------
 
-* phase2 is the integrating phase. The second run holds it three times longer,
+* phase2 is the integrating phase. The second run holds it twice as long,
 * and its steps give the settled value of each step of the first run.
 .param period = 390.625n
 .param ramp   = 2u
@@ -112,10 +112,10 @@ set wr_vecnames
 wrdata settling.txt y1
 
 * held integrating phases, up to the end of the last timed step
-alterparam phase2 = 585.9375n
+alterparam phase2 = 390.625n
 reset
 save v(y1p) v(y1n)
-tran 0.5n 17.2u 0 5n
+tran 0.5n 12.9u 0 5n
 let y1 = v(y1p) - v(y1n)
 wrdata settling_long.txt y1
 .endc

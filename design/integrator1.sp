@@ -300,8 +300,8 @@ XMCL4     CLN CLN OUTP VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 
 * Reset
 * ------------------------------------------------------------------------------
 
-XMRS1     RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRS2     RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMRS1     RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ holds the long RST line against clock coupling
+XMRS2     RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRS3     OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ shorts y1, far below the op-amp output impedance
 XMRS4     OUTP RST_N OUTN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The summing nodes are held at VCMI, so their common mode starts right

@@ -136,6 +136,54 @@ Each failure met during design is listed with its cause and fix.
   a singular matrix at the refresh capacitors' switch nodes. 1 Tohm from
   every node to ground (rshunt) mends it.
 
+2.6 Layout
+----------
+
+The three drawn cells are written by layout/bootstrap_switch.tcl,
+layout/ota1.tcl and layout/integrator1.tcl, which place the PDK's Magic
+device generators and wire them. integrator1 places ota1 and two
+bootstrap_switch instances as subcells beside its capacitor array. The areas
+reported by signoff are 351 um2 (bootstrap_switch), 7382 um2 (ota1) and
+45580 um2 (integrator1).
+
+- Each PMOS generator cell draws its own n-well, and neighbours in a row sat
+  0.6 um apart against 1.27 um of n-well spacing. One n-well is painted over
+  every PMOS row of ota1.
+- Third metal touching a MIM bottom plate counts as plate and must keep
+  1.2 um from other plates (1.34 um from the capacitor layer in Magic's
+  rules). ota1's Miller units are now 1.3 um apart and their plates leave
+  through fourth-metal tabs to via islands at least 1.2 um clear. Isolated
+  fourth-to-third metal via pads of 0.44 um square fell under the third-metal
+  minimum area and are now 0.5 um square.
+- The generator's guard rings could not be shared between device cells in
+  bootstrap_switch, whose contacts overlapped. Every device is drawn bare with
+  its own tap strips and placed by its channel centre, and the script stops
+  if a device lands off target.
+- In bootstrap_switch, metal1 wires of 0.23 um against 0.26 um via pads left
+  notches under 0.14 um (60 errors), and two stacked poly end caps sat 0.07 um
+  apart. Wires are 0.26 um and the devices moved 0.15 um apart. XM8 and XM9
+  are drawn mirrored, which first wired top to VDD and bot to VSS. Pins are
+  now assigned by side.
+- The PDK's well diode model carries a 1 nohm series resistance, on which
+  ngspice stalls the transient (the ron sweep from IN = 1.1 V, and the
+  settling bench on the first extraction of integrator1, which ran for over
+  an hour without finishing). The schematic sets rs_int = 0, which Magic's
+  extraction does not carry. Each layout script therefore writes its own flat
+  extraction with rs_int = 0 on the well diodes, and the configurations
+  simulate it through their extracted key. signoff checks that it matches
+  the schematic.
+- Magic writes a diode's area and perimeter in its own scaled units (area
+  5e13 and perimeter 3e7 for the 50 um2, 30 um well diode), which signoff's
+  own extraction converts. The first version of the scripts' extractions kept
+  the raw figures, so the ron figures first reported for the drawn switch
+  simulated a diode 1e12 times too large. The scripts now scale both back.
+- A flattened subcell's nets come out of Magic as XOTA.stagep, which ngspice
+  reads as a hierarchical name. The integrator1 script writes them as
+  XOTA_stagep, as signoff names them in its own extraction.
+- The stress bench saves every device terminal, from a list that make builds.
+  The list now reads the drawn cells' extractions ahead of the schematics, so
+  its names are those of the simulated netlist.
+
 3. Rows not yet met
 ===================
 
@@ -184,6 +232,13 @@ measured it. All figures come from the schematic.
    integrator's test-level logic) and the largest junction reverse voltage
    3.144 V (the bootstrap cascode XM17), both recorded for the absolute
    maximum ratings. The rows stay in signoff/pending with these figures.
+6. First run on the extracted first integrator, in the clean-clone CI run of
+   the drawn cells: 2.386 V and 0.436 V of rail excess. The RST line from
+   the reset inverter (W = 0.42 and 0.84) to the summing-node switches ran
+   beside the CKIN bus over the whole height of the cell, with 65 fF between
+   them, and each CKIN edge kicked RST 0.44 V past a rail. RST now runs
+   between the VSS and VDD buses and 3.2 um from the CKIN line above the
+   array (7 fF left), and its inverter is W = 1 and 2.
 
 3.2 settling (settling bench, ss_cold), met
 -------------------------------------------
@@ -205,7 +260,8 @@ measured it. All figures come from the schematic.
    settle_ns = 137.4 ns and settle_after_reset_ns = 193.3 ns at ss_cold, and
    103.7 ns and 105.4 ns at tt.
 4. Each step is now timed against its settled value, the same step with its
-   integrating phase held three times longer in a second run of the bench,
+   integrating phase held longer in a second run of the bench (three times in
+   the run below, twice in the bench as committed, which saves CPU time),
    and settle_ns is the worst over every timed step, those right after the
    reset included. With the reset mended (section 2.5) the bench gave 136.8 ns
    right after the reset and 135.2 ns in operation at ss_cold, on the
@@ -248,6 +304,17 @@ against the defaults in a 60-cycle trial at tt.
 The whole .ci/run on a clean clone took 36 minutes of wall time and 200 CPU
 minutes on eight hardware threads, with one other simulation beside it for
 its first five minutes.
+
+3.3 settling on the extracted first integrator (settling bench)
+---------------------------------------------------------------
+
+1. First run on the extraction: 179.5 ns at ss_cold and 185.9 ns at ss_hot
+   (signoff/integrator1.toml), against 136.8 ns on the schematic with its
+   estimated wire loads. Every step is slower by about the same 40 ns, right
+   after the reset and in operation alike, so the cause is the drawn wiring
+   on the op-amp and the summing and output nodes rather than the reset. The
+   extraction holds 2.2 pF of wiring capacitance in all. Which nodes cost the
+   most has not been found yet. The row stays in signoff/pending.
 
 5. Corner crossings
 ===================

@@ -207,7 +207,7 @@ signoff/iwami_sigma.toml.
      - high
      - settle_ns is the worst over every timed step, those right after the
        reset included, each timed against the same step with its integrating
-       phase held three times longer. A step still moving at the phase end
+       phase held twice as long. A step still moving at the phase end
        reads the whole window.
      - settling bench; tests/test_settling.py
    * - Q12

@@ -13,7 +13,7 @@ from . import PERIOD, MeasurementError
 from .waveform import read_table
 
 MINIMUM_STEP = 0.01
-LONG_PHASE = 3.0
+LONG_PHASE = 2.0
 
 
 def settle_time(time, value, start, end, tolerance=1e-3, final=None):

@@ -574,8 +574,8 @@ set top_devices {
     {XMRPBN  p 4    0.15 TBN   S4B   VREFP}
     {XMRNBN  n 2    0.15 TBN   S2    VREFN}
 
-    {XMRS1   n 0.42 0.15 RST   RST_N VSS}
-    {XMRS2   p 0.84 0.15 RST   RST_N VDD}
+    {XMRS1   n 1    0.15 RST   RST_N VSS}
+    {XMRS2   p 2    0.15 RST   RST_N VDD}
     {XMRS3   n 2    0.15 OUTP  RST   OUTN}
     {XMRS4   p 4    0.15 OUTP  RST_N OUTN}
 
@@ -818,14 +818,16 @@ foreach half {P N} {
 # ------------------------------------------------------------------------------
 
 # Vertical m3 buses outside the switches: supplies, and the signals that pass
-# between the logic above the array and the cells below it.
+# between the logic above the array and the cells below it. RST runs between
+# the two supply buses, because its weak driver let a neighbouring clock bus
+# kick it 0.44 V past a rail.
 set top_y    [dict get $top top]
 set bus_high [expr {$top_y + 6.0}]
 set bus_low  [expr {$ota_bottom - 9.0}]
 set right_bus [expr {$bs_left(P) + $bs_width + 3.0}]
 set left_bus  [expr {$bs_left(N) - 3.0}]
 array set bus {}
-foreach {net offset width} {VSS 1.0 2.0 VDD 4.0 2.0 RST 6.3 0.6 CKIN 7.3 0.6 P1 8.3 0.6 P2 9.3 0.6 P1B 10.3 0.6} {
+foreach {net offset width} {VSS 1.0 2.0 RST 2.8 0.6 VDD 4.8 2.0 CKIN 7.3 0.6 P1 8.3 0.6 P2 9.3 0.6 P1B 10.3 0.6} {
     set bus(P,$net) [expr {$right_bus + $offset}]
     wire metal3 $width $bus(P,$net) $bus_low $bus(P,$net) $bus_high
     if {$net in {VSS VDD RST CKIN}} {
@@ -847,8 +849,10 @@ proc to_bus {net half x y {from metal4}} {
 
 set columns [dict get $top columns]
 set y $top_y
-foreach {net sides} {CKIN {P N} RST {P N} P1 P P2 P P1B P} {
-    set y [expr {$y + 0.8}]
+# RST is the lowest of these lines and kept 3.2 um from CKIN, to keep the
+# clock's coupling off its weak driver.
+foreach {net sides} {RST {P N} CKIN {P N} P1 P P2 P P1B P} {
+    set y [expr {$y + ($net eq "CKIN" ? 3.2 : 0.8)}]
     set x [lindex $columns [expr {[lsearch -exact $columns $net] + 1}]]
     wire metal3 0.4 $x [expr {$top_y + 0.8}] $x $y
     foreach half $sides { to_bus $net $half $x $y metal3 }

@@ -73,7 +73,7 @@ def test_held_run_gives_the_settled_value_in_either_order():
     for slow, fast in ((12, 18), (18, 12)):
         taus = {slow: 20e-9, fast: 10e-9, 13: 10e-9, 19: 10e-9}
         table = integrator_output(taus, steps)
-        held = integrator_output(taus, steps, long_phase=3)
+        held = integrator_output(taus, steps, long_phase=2)
         results = dict(zip([12, 13, 18, 19], time_steps(table, held, [12, 13, 18, 19])))
         assert results[slow][0] == pytest.approx(-20e-9 * np.log(1e-3), rel=0.02)
         assert results[fast][0] == pytest.approx(-10e-9 * np.log(1e-3), rel=0.02)
@@ -86,7 +86,7 @@ def test_main_takes_worst_over_both_groups_and_needs_the_held_run(tmp_path, tabl
     taus[20] = 20e-9
     table_writer(tmp_path / "settling.txt", integrator_output(taus, steps))
     assert settling.main(["--dir", str(tmp_path)]) == 1
-    table_writer(tmp_path / "settling_long.txt", integrator_output(taus, steps, long_phase=3))
+    table_writer(tmp_path / "settling_long.txt", integrator_output(taus, steps, long_phase=2))
     assert settling.main(["--dir", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     after_reset = float(printed.split("settle_after_reset_ns = ")[1].split()[0])

@@ -21,7 +21,12 @@ SystemVerilog sequencer counts the ones at each level.
 ```
 
 Each block is one SPICE subcircuit under design/. The top level is
-design/modulator.sp. The sequencer is rtl/test_sequencer.sv.
+design/modulator.sp. The sequencer is rtl/test_sequencer.sv. The first
+integrator (design/integrator1.sp), with its op-amp ota1 and its two
+bootstrapped sampling switches, is drawn in Magic by the scripts under
+layout/, and every whole-circuit run and the settling bench simulate its flat
+extraction. The second integrator's sampling switches are extractions of the
+drawn bootstrap_switch.
 
 ## 2. Results
 
@@ -65,8 +70,10 @@ The project is judged by `signoff`, the sign-off command that the project
 needs installed beside ngspice, Icarus Verilog and Yosys. It reads
 signoff/iwami_sigma.toml, which includes the specification's locked rows in
 signoff/iwami_sigma.limits.toml, runs every bench at every corner that a row
-names, and holds each figure to its limit. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+names, and holds each figure to its limit. signoff/bootstrap_switch.toml,
+signoff/ota1.toml and signoff/integrator1.toml check each drawn cell (DRC in
+KLayout's and Magic's rules, LVS in Netgen, extraction) and judge one row on
+its extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in signoff/pending, which CI prints.
 
 ## 4. Use
@@ -75,23 +82,28 @@ The two commands below do all set-up.
 
 | Command | Action |
 |---|---|
-| `make` | Builds the sequencer and runs the typical-corner modulator bench, printing its figures |
+| `make` | Builds the sequencer and the layouts and runs the typical-corner modulator bench, printing its figures |
 | `make test` | What CI runs: builds from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 `make` ends with the status of `signoff sim`, which is non-zero while a row
 at tt is not measured (the rows that need the model). `make speed` records
-the CPU time per whole-circuit cycle at tt and ss_cold.
+the CPU time per whole-circuit cycle at tt and ss_cold, and `make crossings`
+runs each block's shortest bench at the corner crossings of
+signoff/crossings/crossings.toml. Neither gates CI.
 .ci/run installs the Python packages that the project imports (numpy and
-pytest) and any missing Debian tools before it calls `make test`.
+pytest) and any missing Debian tools (make, Icarus Verilog, ngspice, Magic,
+Netgen, KLayout, Yosys) before it calls `make test`. It needs the SKY130 PDK
+under $PDK_ROOT.
 
 ## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| design/ | One subcircuit a file: bootstrap_switch, ota1, ota2, comparator, clock_gen, bias, integrator1, integrator2, modulator |
+| design/ | One subcircuit a file: bootstrap_switch, ota1, ota2, comparator, clock_gen, bias, output_clamp, integrator1, integrator2, modulator |
+| layout/ | Magic scripts of the drawn cells: bootstrap_switch, ota1, integrator1 |
 | rtl/ | test_sequencer.sv |
 | benches/ | ngspice decks of the benches that signoff runs |
 | iwami_sigma/ | Measurements and the modulator command bench |
 | tests/ | pytest tests of the measurements |
-| signoff/ | Configuration, locked limits and the pending list |
+| signoff/ | Configurations (the modulator, and one of kind analog for each drawn cell), locked limits, the pending list, and the crossings configuration outside CI |
 | doc/ | Design review table and design notes |
