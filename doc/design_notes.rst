@@ -228,7 +228,9 @@ measured it. All figures come from the schematic.
    52 mV above VDD, less than the capacitive division alone predicts, so the
    coupling is not through the output node alone. XM8 moved only from
    2.0117 V to 2.0102 V, so the longer XM2 was not kept. The capacitors are
-   kept. The largest drain-source voltage is 2.207 V (XMTL1 in the first
+   kept, drawn as NMOS capacitors (W = 2, L = 1.2, about 20 fF with the
+   output high) in the first integrator's device rows. The largest
+   drain-source voltage is 2.207 V (XMTL1 in the first
    integrator's test-level logic) and the largest junction reverse voltage
    3.144 V (the bootstrap cascode XM17), both recorded for the absolute
    maximum ratings. The rows stay in signoff/pending with these figures.
@@ -239,9 +241,15 @@ measured it. All figures come from the schematic.
    them, and each CKIN edge kicked RST 0.44 V past a rail. RST now runs
    between the VSS and VDD buses and 3.2 um from the CKIN line above the
    array (7 fF left), and its inverter is W = 1 and 2.
+7. Second run on the extraction, in the final clean-clone CI run: 2.057 V,
+   0.291 V and 0.097 V. The worst devices are now the first integrator's
+   select gates at 26.27 us, when RST rises at the second reset pulse, with
+   S4B 0.097 V above VDD, and xint2.qb in the second integrator's select
+   logic reaches 0.090 V past a rail before the release of RST_N. well_forward
+   is met at 0.291 V.
 
-3.2 settling (settling bench, ss_cold), met
--------------------------------------------
+3.2 settling on the schematic (settling bench, ss_cold), met there
+-----------------------------------------------------------------
 
 1. First run: 193 ns, with the largest steps in the first cycles after RST_N
    rose. The summing nodes sat at 0.83 V, 0.15 V above VCMI, and the op-amp
@@ -267,44 +275,6 @@ measured it. All figures come from the schematic.
    right after the reset and 135.2 ns in operation at ss_cold, on the
    schematic. settle_after_reset_ns is now a row of its own.
 
-4. Simulation speed
-===================
-
-The CPU time of each whole-modulator run of 304 cycles was read from its
-ngspice log in the clean-clone .ci/run, in which up to eight runs shared the
-machine's eight hardware threads. The table below gives the rate per cycle.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CPU seconds per run
-     - CPU seconds per cycle
-   * - tt (seven runs, mismatch samples included)
-     - 571 to 621
-     - 1.88 to 2.04
-   * - ss_cold
-     - 637 to 672
-     - 2.10 to 2.21
-   * - ss_hot
-     - 561 to 567
-     - 1.85 to 1.87
-   * - ff_hot
-     - 541 to 579
-     - 1.78 to 1.90
-
-``make speed``, run after CI with nothing else on the machine, measured
-1.61 s a cycle at tt (489 s for 304 cycles) and 1.73 s a cycle at ss_cold
-(525 s), both at +0.5 FS on one thread. Much of the spread above is the load
-of the other runs. The ss_cold rate is 8% above the 1.6 s a cycle that the CI
-budget assumes. The long benches already take a 10 ns maximum step and a
-relative tolerance of 2e-3, which cut the time points by about a fifth
-against the defaults in a 60-cycle trial at tt.
-
-The whole .ci/run on a clean clone took 36 minutes of wall time and 200 CPU
-minutes on eight hardware threads, with one other simulation beside it for
-its first five minutes.
-
 3.3 settling on the extracted first integrator (settling bench)
 ---------------------------------------------------------------
 
@@ -315,6 +285,58 @@ its first five minutes.
    on the op-amp and the summing and output nodes rather than the reset. The
    extraction holds 2.2 pF of wiring capacitance in all. Which nodes cost the
    most has not been found yet. The row stays in signoff/pending.
+
+4. Simulation speed
+===================
+
+The whole .ci/run on a clean clone, with the drawn cells extracted into every
+whole-circuit run, took 49.7 minutes of wall time and 237 CPU minutes (user
+14123 s and system 95 s from /usr/bin/time -v) on eight hardware threads,
+with nothing else on the machine. That is above the cap of 200 CPU minutes,
+and the item stands in signoff/pending. The run before it, with another
+worker's simulations on the machine, took 58.7 minutes and 235 CPU minutes.
+
+The CPU time of each whole-modulator run of 304 cycles was read from its
+ngspice log in that run, in which up to eight runs shared the machine's
+eight hardware threads. The table below gives the rate per cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU seconds per run
+     - CPU seconds per cycle
+   * - tt (six runs, mismatch samples included)
+     - 563 to 685
+     - 1.85 to 2.25
+   * - ss_cold
+     - 725 to 726
+     - 2.38 to 2.39
+   * - ss_hot
+     - 643 to 658
+     - 2.12 to 2.16
+   * - ff_hot
+     - 645 to 663
+     - 2.12 to 2.18
+
+The same run at ff_hot and +0.8 FS, alone on the machine with the first
+integrator still a schematic and KLU on, took 481 s (1.58 s a cycle). The
+gap to the loaded figures is the sharing of hardware threads, so a machine
+with two cores, running two simulations at once, should spend fewer CPU
+minutes on the same work. That was not measured.
+
+The CPU time of the other benches, taken from each run's wall time since
+every run is one thread, was 37.7 minutes for the four test-mode runs,
+24.6 minutes for the stress run, 13.8 minutes for the four settling runs and
+10.0 minutes for the four start-up runs. The whole-modulator runs took 138
+minutes.
+
+Three changes were made for speed and kept. KLU solves every whole-circuit
+transient but the stress bench, where it stopped on a time step too small
+at test entry. The settling bench's second run holds the integrating phase
+twice as long, not three times. The bench rows, corners and counted cycles
+are unchanged. RST_N is still released in cycle 32. Releasing it earlier
+would save about 5% of the whole-circuit time.
 
 5. Corner crossings
 ===================

@@ -158,7 +158,8 @@ signoff/iwami_sigma.toml.
      - high
      - KLU in every whole-circuit transient but the stress bench, a shorter
        held-phase settling run, and rows kept whole.
-     - design notes, section on simulation speed
+     - design notes, section on simulation speed; the clean-clone run took
+       237 CPU minutes, above the cap, and stands in signoff/pending
    * - Q5
      - The stress scan reported no drain-source or junction reverse voltage.
      - medium
