@@ -55,11 +55,18 @@ def held_steps(table, cycles, long_phase=LONG_PHASE, guard=1e-9):
     ends = np.array([(index + 1) * cycle - guard for index in cycles])
     if starts.min() < table["time"][0] or ends.max() > table["time"][-1]:
         raise MeasurementError("the held run ends before its last timed step")
+
     return np.interp(ends, table["time"], table["y1"]) - np.interp(starts, table["time"], table["y1"])
 
 
 def time_steps(table, long_table, cycles, guard=1e-9):
     """Settling time, step and whether it settled, for each cycle, against the held run's step."""
+    # both runs cover the same number of cycles, so a held run of another
+    # length means that the deck holds the phase for another time
+    held_cycle = PERIOD / 2 * (1 + LONG_PHASE)
+    expected = round(table["time"][-1] / PERIOD) * held_cycle
+    if abs(long_table["time"][-1] - expected) > held_cycle / 4:
+        raise MeasurementError(f"the held run ends at {long_table['time'][-1]:g} s, not near {expected:g} s")
     results = []
     for cycle, change in zip(cycles, held_steps(long_table, cycles, guard=guard)):
         start, end = (cycle + 0.5) * PERIOD, (cycle + 1) * PERIOD - guard

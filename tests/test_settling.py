@@ -80,6 +80,17 @@ def test_held_run_gives_the_settled_value_in_either_order():
         assert results[13][1] < 0 < results[12][1]
 
 
+def test_held_run_of_another_length_fails():
+    steps = {12: 0.5, 18: 0.5}
+    taus = dict.fromkeys(steps, 10e-9)
+    table = integrator_output(taus, steps)
+    with pytest.raises(MeasurementError):
+        time_steps(table, integrator_output(taus, steps, long_phase=3), [12, 18])
+    with pytest.raises(MeasurementError):
+        time_steps(table, integrator_output(taus, steps, long_phase=1), [12, 18])
+    assert len(time_steps(table, integrator_output(taus, steps, long_phase=2), [12, 18])) == 2
+
+
 def test_main_takes_worst_over_both_groups_and_needs_the_held_run(tmp_path, table_writer, capsys):
     steps = {12: 0.5, 13: -0.5, 14: 0.5, 15: -0.5, 18: 0.5, 19: -0.5, 20: 0.5, 21: -0.5}
     taus = dict.fromkeys(steps, 10e-9)
