@@ -8,13 +8,35 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl stress layout test pytest speed crossings clean
+.PHONY: all rtl model logic flow stress layout test pytest speed crossings linearity plots clean
 
 # Typical-corner modulator bench
-all: rtl layout stress
+all: rtl model layout stress
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 rtl: $(SEQUENCER)
+
+# Real-number model with its clock and input, and the sequencer for test mode
+MODEL        := build/model/model_bench
+MODEL_SOURCE := model/modulator_model.sv model/model_bench.sv rtl/test_sequencer.sv
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCE)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o build/model/model_bench.vvp $(MODEL_SOURCE)
+	rm -rf build/model/obj
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -j 1 --top-module model_bench \
+		-Mdir build/model/obj -o model_bench $(MODEL_SOURCE) > build/model/verilator.log 2>&1 \
+		|| { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/model_bench $@
+
+# Sequencer bench and reset test, and the sequencer through the stock flow
+logic: rtl
+	$(PYTHON) -m iwami_sigma.logic_bench
+
+flow:
+	$(PYTHON) -m iwami_sigma.flow_bench
 
 # Drawn cells, each written by its own Magic script into build/layout
 LAYOUT_CELLS := bootstrap_switch ota1 integrator1
@@ -59,7 +81,7 @@ $(SEQUENCER): rtl/test_sequencer.sv
 	yosys -q -p "read_slang $<; synth -top test_sequencer; check -assert"
 
 # What CI runs; the pending list is printed whatever the verdict
-test: rtl layout stress pytest
+test: rtl model layout stress pytest
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "---- $(SIGNOFF) run $$config ----"; \
@@ -80,6 +102,19 @@ speed: rtl layout
 		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 > /dev/null; \
 		$(PYTHON) -m iwami_sigma.speed build/signoff/iwami_sigma.sim.modulator $$corner || exit 1; \
 	done
+
+# Model SNDR at 32 amplitudes and five tones, with the settings of the last
+# typical-corner sign-off run (recorded, not a gate)
+LINEARITY_SETTINGS ?= build/signoff/iwami_sigma/spec/modulator/tt/model_settings.json
+
+linearity: model
+	$(PYTHON) -m iwami_sigma.linearity --settings $(LINEARITY_SETTINGS)
+
+# Datasheet curves from the last sign-off run (recorded, not a gate)
+PLOT_RUNS ?= build/signoff
+
+plots: model layout
+	$(PYTHON) -m iwami_sigma.plots --runs $(PLOT_RUNS) --out doc/plots
 
 # Each block's shortest bench at the corner crossings (recorded, not a gate)
 CROSSING_BENCHES := ron opamp_op stability bs_delay settling startup

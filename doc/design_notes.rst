@@ -444,3 +444,238 @@ counted cycle), so the peaks differ in trajectory as well as in circuit
 error. At 1.14 V of differential output the y2 clamp carries about 0.3 uA at
 ff_hot, and the mean error equals the ideal loop's, so no clipping was seen
 in this run. A tone at 0.8 FS has not been run on transistors.
+
+7. Real-number model and its characterisation
+=============================================
+
+model/modulator_model.sv is the loop of the architecture's difference
+equations with the errors of the circuit added. The first integrator takes a
+cubic charge in x for each bit and keeps hold1 of y1 a cycle. The second
+integrator takes gain2_y1 of y1 and gain2_ref of the bit, keeps hold2 of y2,
+and settles with a slew limit and a time constant over the integrating
+phase. Both outputs are limited at their clamp levels. The input carries a
+seeded Gaussian sample noise, and the comparator has an offset and a
+hysteresis. The comparator's clear holds BS low while RST_N is low, so the
+model's first integration after the release uses v = -1, as the transistors
+do. model/model_bench.sv runs it with the clock, reset and input of the
+transistor benches, and with the sequencer in test mode. Icarus and
+Verilator give the same bits, noise included, and ``make model`` builds the
+Verilator binary that the runs use (0.28 s for 2^17 cycles).
+
+The modulator command bench characterises the corner before it runs the
+model, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so every figure comes
+from the netlist that signoff simulates at that corner and mismatch sample.
+Three short benches serve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Content
+     - Model settings
+   * - benches/integrators.sp
+     - Both integrators (the first as its extraction) with the comparator as
+       load, stepped through 28 set pairs of x and v, then driven onto their
+       clamps, 43 cycles
+     - first-integrator charge and hold, second-integrator gains and hold,
+       slew, time constant, clamp levels
+   * - benches/comparator_offset.sp
+     - Comparator with its clock, on a staircase of 2 mV steps from -12 mV to
+       +12 mV and back
+     - offset and hysteresis
+   * - benches/opamp_noise.sp
+     - ota1 in its integrating network (.noise and .ac), and one Cs1 unit
+     - sample noise (estimate)
+
+Each of the seven inputs from -0.9 FS to +0.9 FS is taken with both bits,
+each time from a cleared first integrator, and followed by the opposite step
+that clears it again. The states are read late in each sampling phase. A
+read at the end of the integrating phase was tried in the analysis of the
+first runs and gave ten times the residual, because the first op-amp is
+still settling from the second integrator's sampling load there. A fit with
+one cubic for both bits was tried first and left 1 mV of residual on runs
+with the earlier schedule. The committed fit keeps one cubic for each bit
+and a linear term in y1, because the settling error of a step depends on x
+and v together.
+
+The sample noise is 4kT/Cs1 (Cs1 read from the netlist's MIM units on the
+bottom-plate nodes, its value from the kit at the corner) and the white
+input noise of ota1 from .noise, taken over pi/2 times the loop's
+unity-gain frequency. Both are estimates, and the bench prints them as
+such. ota2's noise is left out, because the first integrator's gain
+suppresses it in band.
+
+7.1 Figures of the characterisation
+-----------------------------------
+
+The table gives the figures that the modulator bench printed at each corner
+in a sign-off run of signoff/iwami_sigma.toml made before the final
+clean-clone CI run (first integrator extracted, other blocks schematics).
+That run was stopped after its first modulator runs, because the machine
+ran each whole-modulator run about twice as slowly as in the previous CI
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - First-integrator gain c1
+     - 0.2462
+     - 0.2467
+     - 0.2467
+     - 0.2454
+   * - Cubic term c3 (mean of both bits)
+     - 0.00033
+     - 0.00019
+     - -0.00009
+     - 0.00056
+   * - Fit residual, FS rms
+     - 0.00031
+     - 0.00027
+     - 0.00029
+     - 0.00036
+   * - y1 and y2 clamp levels, FS
+     - 1.61, 1.51
+     - 1.55, 1.51
+     - 1.47, 1.39
+     - 1.58, 1.44
+   * - y2 settling time constant, ns
+     - 17.8
+     - 54.7
+     - 34.5
+     - 17.6
+   * - Sample noise, kT/C and ota1, uV rms
+     - 182, 180
+     - 149, 159
+     - 194, 188
+     - 228, 208
+   * - Peak SNDR of the model, dB (at dBFS)
+     - 68.70 (-6)
+     - 68.37 (-6)
+     - 69.79 (-5)
+     - 68.52 (-5)
+   * - Model test-mode counts
+     - 88, 41
+     - 88, 40
+     - 88, 41
+     - 88, 41
+
+The residual of 0.3 mV rms is left by the second step of each pair, whose
+error follows the order of the pairs rather than x, v or y1. Terms in the
+previous bit, the previous step and powers of y1 were tried in the analysis
+and did not remove it. It is not in the model.
+
+The ideal loop with the same tone and sample noise peaks at 70.56 dB, so the
+fitted first-integrator charge costs about 2 dB, mostly through its cubic
+term. The worst third harmonic of every corner, about -60 dBc, lies at
+-1 dBFS, where the ideal loop gives the same. The ideal loop's SNDR at
+-3 dBFS moves by up to 3 dB when the tone is moved between 4.8 kHz and
+5.0 kHz, so the peak is read over 13 amplitudes from -20 dBFS to -1 dBFS,
+and ``make linearity`` records five tones.
+
+7.2 Characterisation time
+-------------------------
+
+The integrator bench is most of the characterisation. It took 167 s of CPU
+time at tt with two other simulations on the machine, and the whole
+characterisation with its thirteen model runs 223 s. That is above the 60 s
+that a corner may take. Coarser time steps (tran 100n, with and without
+Gear integration) were tried and were slower. The item stands in
+signoff/pending.
+
+7.3 Linearity record
+--------------------
+
+``make linearity`` ran the model with the tt settings of that sign-off run
+at 32 amplitudes from -40 dBFS to 0 dBFS and five tones. The peak SNDR and
+the worst third harmonic of each tone are given below. The worst harmonic
+lies at 0 dBFS, where the loop overloads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Peak SNDR
+     - At
+     - Worst HD3
+   * - 1.1 kHz
+     - 69.13 dB
+     - -3.9 dBFS
+     - -64.0 dBc
+   * - 2.3 kHz
+     - 68.96 dB
+     - -5.2 dBFS
+     - -56.9 dBc
+   * - 3.9 kHz
+     - 68.53 dB
+     - -5.2 dBFS
+     - -50.0 dBc
+   * - 4.9 kHz
+     - 68.04 dB
+     - -5.2 dBFS
+     - -46.7 dBc
+   * - 6.1 kHz
+     - 68.18 dB
+     - -5.2 dBFS
+     - -43.5 dBc
+
+The 32-point grid misses the -6 dBFS amplitude at which the 13-point sweep
+of the sign-off bench found 68.70 dB at 4.9 kHz, so the two peaks differ by
+0.7 dB.
+
+8. Sequencer bench, reset test and flow
+=======================================
+
+benches/test_sequencer_tb.sv drives rtl/test_sequencer.sv with the model's
+bitstream at the internal test levels, and with made-up bitstreams of 83, 84,
+92 and 93 ones in the high window and 35, 36, 44 and 45 in the low window. It
+checks TLVL, DONE and FAIL in every cycle against a reference computed from
+its own inputs, and also covers TEST low, TEST falling during a test and a
+reset during each counted window (26,964 checks). benches/test_sequencer_reset_tb.sv
+checks every output for x and z three times a cycle after RST_N falls and
+rises, with TEST tied low and tied high (4,488 checks). The logic command
+bench prints the sum of both failure counts. Icarus 13 returns 1 from
+$isunknown of a concatenation of bit-selects even when every bit is known, so
+the reset test reduces the outputs with ^ and compares against x.
+
+flow/run_flow.sh runs the stock OpenROAD flow scripts on the sequencer for
+sky130hd to the final report, with the slow and fast Liberty corners and a
+hold margin of 0.2 ns, and flow/figures.tcl times the routed design at both
+corners with a 5% derate and counts the router's DRC markers, antenna nets
+and electrical violations. The kit's slow Liberty is at 100 C, not 125 C. In
+``signoff sim signoff/iwami_sigma.toml flow``, run twice with the same
+result, the worst slack was the fast corner's hold, 0.2126 ns, the slow
+corner's setup slack was 114.7 ns, and no violation was found. The
+design has 151 cells. The flow took about 179 s of wall time and 228 s of CPU
+time on two threads. OpenSTA's fanout count crashed with signal 11 unless
+report_check_types ran first, so figures.tcl runs it first.
+
+9. Planted faults
+=================
+
+Each fault below is a patch under tests/faults/ that signoff applies to a
+copy of the project, and must turn its row from met to missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that catches it
+   * - cs2b_missing_unit
+     - one unit of the VREFP half of Cs2b left out on each side, so b2 falls
+       to 3/16
+     - sndr_peak, through the second integrator's fitted reference gain
+   * - ota2_cross_pair
+     - ota2's cross-coupled load pair wired as two more diodes
+     - opamp_gain (39.7 dB at ss_cold in a trial on a copy)
+   * - switch_open_jumper
+     - one metal1 jumper of the sampling switch's phase buffers left out
+     - lvs of signoff/bootstrap_switch.toml (17 nets in the layout against 16)
+   * - sequencer_tolerance
+     - the upper tolerance compare of the sequencer includes its own limit
+     - logic_bench (334 failures in a trial on a copy)

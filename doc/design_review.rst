@@ -120,7 +120,9 @@ signoff/iwami_sigma.toml.
        transistor run at each corner, at several inputs and both bit values,
        with its fitted nonlinearity, and the SNDR run uses a tone below
        6.6 kHz so that the third harmonic falls in band.
-     - not built: the model is listed in signoff/pending with this rule
+     - modulator command bench: benches/integrators.sp fits a cubic charge
+       for each bit from seven inputs at every corner, and the model's SNDR
+       sweep uses a 4.9 kHz tone (row sndr_peak)
    * - Q1
      - At +1 FS one comparator decision taken the wrong way sends y2, then
        y1, to the rails, and the phase edges kick the outputs 0.12 V past
@@ -216,7 +218,8 @@ signoff/iwami_sigma.toml.
        rows pass.
      - medium
      - The modulator bench prints the ideal loop's peaks beside the measured
-       ones, and one run at +0.8 FS is recorded in the design notes. The
-       clamp's effect on the gain at the peak swing is not a row yet, and the
-       op-amp output limit is not yet in the model.
-     - modulator bench; clamp row and model listed in signoff/pending
+       ones, and one run at +0.8 FS is recorded in the design notes. Each
+       corner's clamp levels are characterised on transistors and limit the
+       model's outputs. The clamp's effect on the gain at the peak swing is
+       not a row yet.
+     - modulator bench; clamp row listed in signoff/pending

@@ -1,21 +1,30 @@
 # ------------------------------------------------------------------------------
-# modulator_bench.py    Whole modulator on transistors at one DC input
+# modulator_bench.py    Corner model, its SNDR and the transistor runs
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, RESET_RELEASE_CYCLE, MeasurementError
+from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, RESET_RELEASE_CYCLE, MeasurementError, characterise, model
 from .bitstream import bits, density, ideal_loop, mean_fs
 from .deck import check_single_definitions, defined_cells, drop_cells, expand, link_cosim, run
+from .spectrum import bitstream_sndr, peak
+from .testmode import LENGTH, WINDOWS
 from .waveform import read_table, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 CYCLES = FIRST_COUNTED_CYCLE + COUNTED_CYCLES
 VECTORS = ["bs", "xmod.y1p", "xmod.y1n", "xmod.y2p", "xmod.y2n"]
+
+# SNDR sweep of the model: the tone lies below 6.6 kHz, so that its third
+# harmonic falls in the 20 kHz band
+AMPLITUDES_DBFS = (-20, -15, -10, -8, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5, -1)
+TONE_HZ = 4.9e3
+RECORD_CYCLES = 2 ** 17
 
 CONTROL = """
 * ------------------------------------------------------------------------------
@@ -86,17 +95,52 @@ def figures(table, vin_fs, vdd):
     }
 
 
+def sweep(folder, settings):
+    """SNDR of the model at each amplitude, and the peak over them."""
+    results = []
+    for amplitude in AMPLITUDES_DBFS:
+        run_settings = dict(settings, cycles=RECORD_CYCLES, release=2, amplitude=10 ** (amplitude / 20),
+                            frequency_hz=TONE_HZ)
+        stream = model.run(folder, f"model_{amplitude:+.1f}dbfs", run_settings)
+        results.append((amplitude, bitstream_sndr(stream, TONE_HZ)))
+    lines = ["amplitude_dbfs,sndr_db,hd3_dbc"]
+    for amplitude, values in results:
+        hd3 = "" if values["hd3_dbc"] is None else f"{values['hd3_dbc']:.3f}"
+        lines.append(f"{amplitude:g},{values['sndr_db']:.3f},{hd3}")
+    (Path(folder) / "sweep.csv").write_text("\n".join(lines) + "\n")
+    return peak(results)
+
+
+def test_counts(folder, settings):
+    """Ones of the model in the sequencer's two counted windows."""
+    stream = model.run(folder, "model_test", dict(settings, cycles=320, release=RESET_RELEASE_CYCLE, test=1))
+    return {f"model_{name}": int(stream[first:first + LENGTH].sum()) for name, first in WINDOWS.items()}
+
+
+def model_density(folder, settings, vin_fs):
+    """Ones density of the model over the transistor run's counted cycles."""
+    stream = model.run(folder, "model_dc", dict(settings, cycles=CYCLES, release=RESET_RELEASE_CYCLE, dc=vin_fs))
+    return density(stream[FIRST_COUNTED_CYCLE:CYCLES])
+
+
 def main():
-    if "SIGNOFF_VIN_FS" not in os.environ:
-        print("modulator: sndr_peak_db needs the real-number model, which is not built; no figure", file=sys.stderr)
-        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vin_fs, folder)
-        run(text, folder, "modulator")
-        values = figures(read_table(folder / "modulator.txt"), vin_fs, vdd)
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vin_fs = float(os.environ["SIGNOFF_VIN_FS"]) if "SIGNOFF_VIN_FS" in os.environ else None
+        settings, values = characterise.corner(header, netlist, folder, vdd, temp)
+        (folder / "model_settings.json").write_text(json.dumps(settings, indent=1, default=float) + "\n")
+        if vin_fs is None:
+            values.update(sweep(folder, settings))
+            values.update(test_counts(folder, settings))
+        else:
+            text = deck(header, netlist, vin_fs, folder)
+            run(text, folder, "modulator")
+            values.update(figures(read_table(folder / "modulator.txt"), vin_fs, vdd))
+            values["model_ones_density"] = model_density(folder, settings, vin_fs)
+            values["density_diff"] = abs(values["model_ones_density"] - values["ones_density"])
     except (KeyError, ValueError) as error:
         print(f"modulator: missing or bad setting {error}", file=sys.stderr)
         return 1
@@ -104,7 +148,8 @@ def main():
         print(f"modulator: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.5f}")
+        if value is not None:
+            print(f"{name} = {value:.5f}")
     return 0
 
 

@@ -1,0 +1,406 @@
+# ------------------------------------------------------------------------------
+# characterise.py    Block figures of one corner for the model
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import PERIOD, MeasurementError
+from .deck import check_single_definitions, defined_cells, drop_cells, expand, run
+from .waveform import read_table, sample
+
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+
+# ------------------------------------------------------------------------------
+# Integrator schedule
+# ------------------------------------------------------------------------------
+
+INPUTS = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9)
+RELEASE_CYCLE = 10
+FIRST_CYCLE = 10
+CLAMP_CYCLES = 5
+
+
+def schedule():
+    """Every input with both bits, each from a cleared first integrator.
+
+    Each condition (x, v) is followed by (-x, -v), whose step cancels it, so
+    the first step of every pair starts from y1 near zero. Pairs alternate
+    the sign of their first bit to keep y2 small."""
+    order = []
+    for index, x in enumerate(INPUTS):
+        for v in ((1, -1) if index % 2 == 0 else (-1, 1)):
+            order += [(x, v), (-x, -v)]
+    return order
+
+
+def clamp_schedule():
+    """Largest steps upwards until both outputs rest on their clamps. The
+    clamps are symmetric devices, so one side serves."""
+    return [(0.9, -1)] * CLAMP_CYCLES
+
+
+def stimulus(steps, period=PERIOD):
+    """PWL sources of the reset, input and bit, one (x, v) a cycle from FIRST_CYCLE.
+
+    x moves in the integrating phase before its cycle and v early in its own
+    sampling phase, as the comparator output does. A step of None holds
+    RST_N low for one cycle from a quarter period into it."""
+    release = RELEASE_CYCLE * period + period / 4
+    reset_points = [(0.0, 0), (release, 0), (release + 1e-9, 1)]
+    xs, vs = [0.0], [0]
+    for index, step in enumerate(steps):
+        if step is None:
+            start = (FIRST_CYCLE + index) * period + period / 4
+            reset_points += [(start, 1), (start + 1e-9, 0), (start + period, 0), (start + period + 1e-9, 1)]
+            step = (0.0, -1)
+        xs.append(step[0])
+        vs.append(1 if step[1] > 0 else 0)
+    x_points = [(0.0, xs[0])]
+    v_points = [(0.0, vs[0])]
+    for index in range(1, len(xs)):
+        cycle = FIRST_CYCLE + index - 1
+        when = (cycle - 1) * period + 0.75 * period
+        x_points += [(when, xs[index - 1]), (when + 1e-9, xs[index])]
+        when = cycle * period + period / 10
+        v_points += [(when, vs[index - 1]), (when + 1e-9, vs[index])]
+
+    def pwl(name, node, points):
+        body = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+        return f"{name} {node} 0 PWL({body})"
+
+    lines = [pwl("VRST", "RS01", reset_points), pwl("VXIN", "XIN", x_points), pwl("VBIT", "BIT01", v_points)]
+    stop = (FIRST_CYCLE + len(steps) + 1) * period
+    return "\n".join(lines), stop
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def states(table, name, first, count, period=PERIOD):
+    """The integrator's output late in each sampling phase, where it holds."""
+    return sample(table, name, (np.arange(first, first + count) + 0.45) * period)
+
+
+def fit_first(xs, vs, y1, steps):
+    """Charge per cycle of the first integrator, by least squares.
+
+    steps[n] = c0 + c1 x + c2 x^2 + c3 x^3, one set for each bit, plus
+    (hold - 1) y1. Separate sets for the two bits keep a settling error that
+    grows with the step size, which depends on x and v together."""
+    xs, vs, y1, steps = (np.asarray(values, dtype=float) for values in (xs, vs, y1, steps))
+    if not (len(xs) == len(vs) == len(y1) == len(steps)) or len(xs) < 10:
+        raise MeasurementError("first-integrator fit needs at least ten matched cycles")
+    if not np.all(np.isfinite(np.concatenate([xs, y1, steps]))):
+        raise MeasurementError("first-integrator fit given a value that is not finite")
+    for bit in (1, -1):
+        if len(np.unique(xs[np.sign(vs) == bit])) < 5:
+            raise MeasurementError("each bit needs five or more distinct inputs for a cubic")
+    powers = np.vander(xs, 4, increasing=True)
+    high = (vs > 0)[:, None]
+    matrix = np.hstack([powers * high, powers * ~high, y1[:, None]])
+    solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    residual = steps - matrix @ solution
+    return {"high": solution[0:4], "low": solution[4:8], "hold": 1.0 + solution[8],
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def fit_second(y1, vs, y2, steps):
+    """Gains of the second integrator: steps = a y1 - b v + (hold - 1) y2 + drift."""
+    y1, vs, y2, steps = (np.asarray(values, dtype=float) for values in (y1, vs, y2, steps))
+    if not (len(y1) == len(vs) == len(y2) == len(steps)) or len(y1) < 6:
+        raise MeasurementError("second-integrator fit needs at least six matched cycles")
+    matrix = np.column_stack([y1, -np.sign(vs), y2, np.ones_like(y1)])
+    solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    residual = steps - matrix @ solution
+    return {"gain_y1": solution[0], "gain_ref": solution[1], "hold": 1.0 + solution[2], "drift": solution[3],
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def slew_rate(table, name, windows, spacing=5e-9, guard=5e-9):
+    """Largest rate of change in V/ns over spacing, inside each (start, end)
+    window less a guard at its start, where switch kicks would pass for slew."""
+    best = 0.0
+    for start, end in windows:
+        times = np.arange(start + guard, end, spacing)
+        if len(times) < 3:
+            raise MeasurementError(f"window {start:.4e} to {end:.4e} s is too short for a rate")
+        values = sample(table, name, times)
+        best = max(best, float(np.abs(np.diff(values)).max() / spacing))
+    return best * 1e-9
+
+
+def settling_constant(table, name, starts, spacing=15e-9, offset=30e-9):
+    """Median time constant in ns from three points on each step's tail.
+
+    With y(t) = y_end - A exp(-t/tau), equal spacing gives
+    (y3 - y2) / (y2 - y1) = exp(-spacing/tau)."""
+    taus = []
+    for start in starts:
+        first, second, third = sample(table, name, start + offset + spacing * np.arange(3))
+        if abs(second - first) < 2e-3:
+            continue
+        ratio = (third - second) / (second - first)
+        if 0.0 < ratio < 1.0:
+            taus.append(-spacing / np.log(ratio) * 1e9)
+    if len(taus) < 3:
+        raise MeasurementError(f"only {len(taus)} steps of {name} gave a settling constant")
+    return float(np.median(taus))
+
+
+def plateau(values, label):
+    """The level of the last two cycles of a block, which must have stopped moving."""
+    values = np.asarray(values, dtype=float)
+    if abs(values[-1] - values[-2]) > 0.01:
+        raise MeasurementError(f"{label} still moves {values[-1] - values[-2]:+.3f} FS a cycle at its clamp")
+    return float(values[-1])
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def assemble(bench, header, netlist, fills):
+    """Bench text with the corner's header, the netlist's cells and the filled markers."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasurementError(f"{netlist}: no such netlist")
+    cells = netlist.read_text(errors="replace")
+    listed = defined_cells(cells)
+    if not listed:
+        raise MeasurementError(f"{netlist} defines no subcircuit")
+    lines = drop_cells(expand(ROOT / "benches" / bench, ROOT), listed).splitlines()
+    check_single_definitions(cells + "\n".join(lines))
+    for marker, text in fills.items():
+        hits = [index for index, line in enumerate(lines) if line.strip() == f"*@{marker}"]
+        if len(hits) != 1:
+            raise MeasurementError(f"benches/{bench} has {len(hits)} '*@{marker}' lines, not one")
+        lines[hits[0]] = text
+    title, body = lines[0], "\n".join(lines[1:])
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def integrators(header, netlist, folder, period=PERIOD):
+    """Charge fits, slew, settling and clamp levels from one transient."""
+    fitted = schedule()
+    steps = fitted + clamp_schedule()
+    sources, stop = stimulus(steps, period)
+    text = assemble("integrators.sp", header, netlist,
+                    {"STIMULUS": sources, "RUN": f"tran 10n {stop:.6e}"})
+    run(text, folder, "integrators")
+    table = read_table(Path(folder) / "integrators.txt")
+
+    count = len(steps) + 1
+    y1 = states(table, "y1", FIRST_CYCLE, count, period)
+    y2 = states(table, "y2", FIRST_CYCLE, count, period)
+    xs = np.array([x for x, _ in fitted])
+    vs = np.array([v for _, v in fitted])
+    used = len(fitted)
+    first = fit_first(xs, vs, y1[:used], np.diff(y1)[:used])
+    second = fit_second(y1[:used], vs, y2[:used], np.diff(y2)[:used])
+
+    # integrating phases of the fitted cycles, where the outputs move
+    phase2 = [((cycle + 0.5) * period, (cycle + 1.0) * period) for cycle in range(FIRST_CYCLE, FIRST_CYCLE + used)]
+    large = [start for (start, _), step in zip(phase2, np.diff(y2)[:used]) if abs(step) > 0.15]
+    return {
+        "first": first,
+        "second": second,
+        "slew1": slew_rate(table, "y1", phase2),
+        "slew2": slew_rate(table, "y2", phase2),
+        "tau2_ns": settling_constant(table, "y2", large),
+        "clip1": plateau(y1, "y1"),
+        "clip2": plateau(y2, "y2"),
+        "y1_range": float(np.abs(y1[:used]).max()),
+        "y2_range": float(np.abs(y2[:used]).max()),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+
+STAIR_LIMIT = 12e-3
+STAIR_STEP = 2e-3
+COMPARATOR_RELEASE = 6
+
+
+def staircase():
+    """Input levels, one a cycle, up from -STAIR_LIMIT to +STAIR_LIMIT and down again."""
+    count = int(round(2 * STAIR_LIMIT / STAIR_STEP)) + 1
+    rising = -STAIR_LIMIT + STAIR_STEP * np.arange(count)
+    return np.concatenate([rising, rising[::-1]])
+
+
+def thresholds(levels, decisions):
+    """Offset and full hysteresis width from the decisions on a staircase.
+
+    Going up, the threshold lies halfway between the last level decided low
+    and the first decided high; going down, the other way round."""
+    levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
+    if len(levels) != len(decisions) or len(levels) < 4:
+        raise MeasurementError("staircase and decisions differ in length or are too short")
+    turn = int(np.argmax(levels))
+    crossings = []
+    for part, rising in ((slice(0, turn + 1), True), (slice(turn, None), False)):
+        level, decision = levels[part], decisions[part]
+        wanted = 1 if rising else 0
+        changed = np.flatnonzero(decision == wanted)
+        if len(changed) == 0 or changed[0] == 0 or np.any(decision[changed[0]:] != wanted):
+            direction = "rising" if rising else "falling"
+            raise MeasurementError(f"no single clean switch on the {direction} staircase")
+        first = changed[0]
+        crossings.append(0.5 * (level[first - 1] + level[first]))
+    up, down = crossings
+    return {"offset_v": 0.5 * (up + down), "hysteresis_v": up - down}
+
+
+def comparator(header, netlist, folder, vdd, period=PERIOD):
+    levels = staircase()
+    first = COMPARATOR_RELEASE + 2
+    release = COMPARATOR_RELEASE * period + period / 4
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        when = (first + index - 1) * period + 0.75 * period
+        points += [(when, levels[index - 1]), (when + 1e-9, levels[index])]
+    body = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    sources = (f"VRST RS01 0 PWL(0 0 {release:.6e} 0 {release + 1e-9:.6e} 1)\n"
+               f"VDIFF DIFF 0 PWL({body})")
+    stop = (first + len(levels)) * period
+    text = assemble("comparator_offset.sp", header, netlist,
+                    {"STIMULUS": sources, "RUN": f"tran 10n {stop:.6e}"})
+    run(text, folder, "comparator")
+    table = read_table(Path(folder) / "comparator.txt")
+    # BS is valid 40 ns after CLK rises and holds until the next rising edge
+    read = sample(table, "bs", (np.arange(first, first + len(levels)) + 0.5) * period)
+    undecided = np.abs(read - vdd / 2) < 0.25 * vdd
+    if np.any(undecided):
+        raise MeasurementError(f"BS is {read[undecided][0]:.3f} V on the staircase, neither 0 nor 1")
+    return thresholds(levels, (read > vdd / 2).astype(int))
+
+
+# ------------------------------------------------------------------------------
+# Sampling noise
+# ------------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.M)
+
+
+def printed(text, names):
+    """Values that ngspice printed as 'name = value'; the last of each counts."""
+    found = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"'{name} = {value}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"ngspice printed no {', '.join(missing)}")
+    values = {name: found[name] for name in names}
+    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    if bad:
+        raise MeasurementError(f"{', '.join(bad)} not a positive number")
+    return values
+
+
+CAPACITOR = re.compile(r"(?im)^\s*x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$")
+
+
+def sampling_units(netlist_text, cell="integrator1", bottom=("bpp", "bpn")):
+    """Units of Cs1 in the cell: MIM capacitors whose bottom plate is a
+    bottom-plate node, with their one width and length."""
+    match = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\b.*?^\s*\.ends", netlist_text)
+    if not match:
+        raise MeasurementError(f"the netlist has no subcircuit {cell}")
+    units = {side: [] for side in bottom}
+    for top, plate, rest in CAPACITOR.findall(match[0]):
+        if plate.lower() in units:
+            sizes = dict(re.findall(r"(?i)\b([wl])\s*=\s*([0-9.eE+-]+)", rest))
+            sizes = {key.lower(): float(value) for key, value in sizes.items()}
+            if set(sizes) != {"w", "l"}:
+                raise MeasurementError(f"capacitor on {plate} has no width or length")
+            units[plate.lower()].append((sizes["w"], sizes["l"]))
+    counts = {side: len(found) for side, found in units.items()}
+    if min(counts.values()) == 0 or len(set(counts.values())) != 1:
+        raise MeasurementError(f"sampling units per side are {counts}, not equal and non-zero")
+    shapes = {shape for found in units.values() for shape in found}
+    if len(shapes) != 1:
+        raise MeasurementError(f"sampling units differ in size: {sorted(shapes)}")
+    width, length = shapes.pop()
+    return counts[bottom[0]], width, length
+
+
+def sampled_noise(unit_f, units, temp_c, white_v, unity_hz):
+    """Input-referred noise per sample in V rms, both sides, both phases.
+
+    kT/C is sampled twice a cycle on each side, 4kT/Cs1 in all. The op-amp's
+    white input noise is sampled over its closed-loop noise bandwidth, taken
+    as pi/2 times the loop's unity-gain frequency. Both are estimates."""
+    temperature = temp_c + 273.15
+    thermal = 4 * BOLTZMANN * temperature / (units * unit_f)
+    opamp = white_v ** 2 * np.pi / 2 * unity_hz
+    return {"ktc_v": float(np.sqrt(thermal)), "opamp_v": float(np.sqrt(opamp)),
+            "noise_v": float(np.sqrt(thermal + opamp))}
+
+
+def noise(header, netlist, folder, temp_c):
+    units, width, length = sampling_units(Path(netlist).read_text(errors="replace"))
+    unit = f"XCU CU 0 sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g}"
+    text = assemble("opamp_noise.sp", header, netlist, {"UNIT": unit})
+    log = run(text, folder, "opamp_noise")
+    values = printed(log, ["gain_low", "unit_f", "unity_hz", "white_hz", "white_v"])
+    if abs(values["white_hz"] / 1e6 - 1) > 1e-3:
+        raise MeasurementError(f"white noise read at {values['white_hz']:.4g} Hz, not 1 MHz")
+    result = sampled_noise(values["unit_f"], units, temp_c, values["white_v"], values["unity_hz"])
+    result.update(units=units, unit_f=values["unit_f"], ota1_gain=values["gain_low"], ota1_unity_hz=values["unity_hz"])
+    return result
+
+
+# ------------------------------------------------------------------------------
+# One corner
+# ------------------------------------------------------------------------------
+
+def corner(header, netlist, folder, vdd, temp_c, period=PERIOD):
+    """Model settings of one corner, and the figures that they came from."""
+    blocks = integrators(header, netlist, folder, period)
+    decision = comparator(header, netlist, folder, vdd, period)
+    sampling = noise(header, netlist, folder, temp_c)
+    first, second = blocks["first"], blocks["second"]
+    # FS is 1 V differential, so volts and FS units are the same numbers
+    settings = {f"high{k}": first["high"][k] for k in range(4)}
+    settings.update({f"low{k}": first["low"][k] for k in range(4)})
+    settings.update(
+        hold1=first["hold"], clip1=blocks["clip1"],
+        gain2_y1=second["gain_y1"], gain2_ref=second["gain_ref"], hold2=second["hold"], drift2=second["drift"],
+        clip2=blocks["clip2"], tau2_ns=blocks["tau2_ns"], slew2=blocks["slew2"], phase_ns=period / 2 * 1e9 - 5.0,
+        noise_fs=sampling["noise_v"], offset_fs=-decision["offset_v"], hysteresis=decision["hysteresis_v"],
+        test_level=0.375, reset_bit=0, seed=1)
+    record = {
+        "int1_gain": 0.5 * (first["high"][1] + first["low"][1]),
+        "int1_reference": 0.5 * (first["low"][0] - first["high"][0]),
+        "int1_offset_fs": 0.5 * (first["low"][0] + first["high"][0]),
+        "int1_square": 0.5 * (first["high"][2] + first["low"][2]),
+        "int1_cube": 0.5 * (first["high"][3] + first["low"][3]),
+        "int1_hold": first["hold"],
+        "int1_fit_residual_fs": first["residual_rms"],
+        "int2_gain_y1": second["gain_y1"],
+        "int2_gain_ref": second["gain_ref"],
+        "int2_hold": second["hold"],
+        "int2_fit_residual_fs": second["residual_rms"],
+        "y1_clamp_fs": blocks["clip1"],
+        "y2_clamp_fs": blocks["clip2"],
+        "y1_slew_v_per_ns": blocks["slew1"],
+        "y2_slew_v_per_ns": blocks["slew2"],
+        "y2_tau_ns": blocks["tau2_ns"],
+        "comparator_offset_mv": 1e3 * decision["offset_v"],
+        "comparator_hysteresis_mv": 1e3 * decision["hysteresis_v"],
+        "ktc_noise_uv_estimate": 1e6 * sampling["ktc_v"],
+        "opamp_noise_uv_estimate": 1e6 * sampling["opamp_v"],
+        "ota1_gain_db": 20 * np.log10(sampling["ota1_gain"]),
+        "ota1_unity_mhz": 1e-6 * sampling["ota1_unity_hz"],
+    }
+    return settings, record

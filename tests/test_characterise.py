@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------------------
+# test_characterise.py    Fits and readers of the corner characterisation
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from iwami_sigma import MeasurementError
+from iwami_sigma import characterise as c
+
+
+# ------------------------------------------------------------------------------
+# Schedule and stimulus
+# ------------------------------------------------------------------------------
+
+def test_schedule_holds_every_condition_from_a_cleared_integrator():
+    order = c.schedule()
+    assert sorted(order) == sorted([(x, v) for x in c.INPUTS for v in (1, -1)] * 2)
+    firsts = set()
+    y1 = y2 = 0.0
+    for index, (x, v) in enumerate(order):
+        if index % 2 == 0:
+            assert y1 == pytest.approx(0.0, abs=1e-12)
+            firsts.add((x, v))
+        y1, y2 = y1 + (x - v) / 4, y2 + y1 / 2 - v / 4
+        assert abs(y1) < 0.5 and abs(y2) < 0.75
+    assert firsts == {(x, v) for x in c.INPUTS for v in (1, -1)}
+
+
+def pwl_points(line):
+    values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def level_at(points, time):
+    times, values = zip(*points)
+    return float(np.interp(time, times, values))
+
+
+def test_stimulus_places_input_before_bit_and_resets_once():
+    period = c.PERIOD
+    text, stop = c.stimulus([(0.5, 1), None, (-0.5, -1)], period)
+    reset, xin, bit = (pwl_points(line) for line in text.splitlines())
+    first = c.FIRST_CYCLE
+    # input of each cycle is steady through its sampling phase
+    assert level_at(xin, (first + 0.2) * period) == pytest.approx(0.5)
+    assert level_at(xin, (first + 2.2) * period) == pytest.approx(-0.5)
+    # bit of each cycle is steady through its integrating phase
+    assert level_at(bit, (first + 0.7) * period) == pytest.approx(1)
+    assert level_at(bit, (first + 2.7) * period) == pytest.approx(0)
+    # released in the reset cycle's sampling phase, held low through the next
+    assert level_at(reset, (c.RELEASE_CYCLE + 0.1) * period) == pytest.approx(0)
+    assert level_at(reset, (c.RELEASE_CYCLE + 0.5) * period) == pytest.approx(1)
+    assert level_at(reset, (first + 1.7) * period) == pytest.approx(0)
+    assert level_at(reset, (first + 2.5) * period) == pytest.approx(1)
+    assert stop == pytest.approx((first + 4) * period)
+
+
+# ------------------------------------------------------------------------------
+# First-integrator fit
+# ------------------------------------------------------------------------------
+
+def first_steps(xs, vs, y1, cube=0.0, square=0.0, gain=0.25, reference=0.25, leak=0.0):
+    return gain * xs + square * xs ** 2 + cube * xs ** 3 - reference * vs + leak * y1
+
+
+def first_data():
+    order = c.schedule()
+    xs = np.array([x for x, _ in order])
+    vs = np.array([v for _, v in order])
+    y1 = np.linspace(-0.3, 0.3, len(xs))
+    return xs, vs, y1
+
+
+def test_fit_first_finds_known_cubic_and_leak():
+    xs, vs, y1 = first_data()
+    fit = c.fit_first(xs, vs, y1, first_steps(xs, vs, y1, cube=-0.004, square=0.001, leak=-0.002))
+    assert fit["high"] == pytest.approx([-0.25, 0.25, 0.001, -0.004], abs=1e-9)
+    assert fit["low"] == pytest.approx([0.25, 0.25, 0.001, -0.004], abs=1e-9)
+    assert fit["hold"] == pytest.approx(0.998, abs=1e-9)
+
+
+def test_fit_first_keeps_each_bit_apart():
+    xs, vs, y1 = first_data()
+    steps = first_steps(xs, vs, y1) + np.where(vs > 0, 0.003 * xs ** 3, -0.001 * xs ** 3)
+    fit = c.fit_first(xs, vs, y1, steps)
+    assert (fit["high"][3], fit["low"][3]) == pytest.approx((0.003, -0.001), abs=1e-9)
+
+
+def test_fit_first_tells_reference_from_input_gain():
+    xs, vs, y1 = first_data()
+    fit = c.fit_first(xs, vs, y1, first_steps(xs, vs, y1, gain=0.125, reference=0.25))
+    assert fit["high"][1] == pytest.approx(0.125)
+    assert fit["high"][0] == pytest.approx(-0.25)
+    fit = c.fit_first(xs, vs, y1, first_steps(xs, vs, y1, gain=0.25, reference=0.125))
+    assert fit["high"][1] == pytest.approx(0.25)
+    assert fit["high"][0] == pytest.approx(-0.125)
+
+
+def test_fit_first_refuses_short_or_bad_data():
+    xs, vs, y1 = first_data()
+    steps = first_steps(xs, vs, y1)
+    with pytest.raises(MeasurementError):
+        c.fit_first(xs[:5], vs[:5], y1[:5], steps[:5])
+    with pytest.raises(MeasurementError):
+        c.fit_first(xs, np.ones_like(vs), y1, steps)
+    with pytest.raises(MeasurementError):
+        c.fit_first(np.round(xs), vs, y1, steps)
+    bad = steps.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasurementError):
+        c.fit_first(xs, vs, y1, bad)
+
+
+def test_fit_second_finds_gains():
+    rng = np.random.default_rng(1)
+    y1 = rng.uniform(-0.5, 0.5, 20)
+    vs = np.where(rng.uniform(size=20) > 0.5, 1, -1)
+    y2 = rng.uniform(-0.5, 0.5, 20)
+    steps = 0.5 * y1 - 0.25 * vs - 0.001 * y2 + 2e-4
+    fit = c.fit_second(y1, vs, y2, steps)
+    assert (fit["gain_y1"], fit["gain_ref"]) == pytest.approx((0.5, 0.25))
+    assert fit["hold"] == pytest.approx(0.999)
+    assert fit["drift"] == pytest.approx(2e-4)
+    fit = c.fit_second(y1, vs, y2, 0.25 * y1 - 0.5 * vs)
+    assert (fit["gain_y1"], fit["gain_ref"]) == pytest.approx((0.25, 0.5))
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def exponential_table(tau, start=1e-6, size=0.4, slope=None):
+    times = np.arange(0, 3e-6, 0.5e-9)
+    values = np.where(times < start, 0.0, size * (1 - np.exp(-(times - start) / tau)))
+    return {"time": times, "y2": values}
+
+
+def test_settling_constant_reads_tau():
+    table = exponential_table(12e-9)
+    assert c.settling_constant(table, "y2", [1e-6, 1e-6, 1e-6], offset=5e-9, spacing=5e-9) == pytest.approx(12, rel=0.02)
+    table = exponential_table(24e-9)
+    assert c.settling_constant(table, "y2", [1e-6] * 3, offset=5e-9, spacing=5e-9) == pytest.approx(24, rel=0.02)
+
+
+def test_settling_constant_needs_steps():
+    table = exponential_table(12e-9, size=1e-4)
+    with pytest.raises(MeasurementError):
+        c.settling_constant(table, "y2", [1e-6] * 3, offset=5e-9, spacing=5e-9)
+
+
+def test_slew_rate_of_a_ramp_skips_the_kick():
+    times = np.arange(0, 200e-9, 0.5e-9)
+    values = np.clip((times - 10e-9) * 0.02e9, 0, 1.0)
+    values[:4] = [0, 0.5, -0.5, 0]
+    table = {"time": times, "y": values}
+    assert c.slew_rate(table, "y", [(0.0, 150e-9)]) == pytest.approx(0.02, rel=0.01)
+
+
+def test_plateau_needs_a_resting_output():
+    assert c.plateau([0.0, 1.2, 1.5, 1.51, 1.512], "y1") == pytest.approx(1.512)
+    with pytest.raises(MeasurementError):
+        c.plateau([0.0, 0.475, 0.95, 1.425], "y1")
+
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+
+def decisions(levels, offset, width):
+    state, out = 0, []
+    for level in levels:
+        threshold = -offset + (-width / 2 if state else width / 2)
+        state = int(level > threshold)
+        out.append(state)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("offset, width", [(2.2e-3, 0.0), (-4.1e-3, 3e-3), (0.6e-3, 6e-3)])
+def test_thresholds_read_offset_and_hysteresis(offset, width):
+    levels = c.staircase()
+    found = c.thresholds(levels, decisions(levels, offset, width))
+    # the switch lies halfway between two levels, so within half a step
+    assert found["offset_v"] == pytest.approx(-offset, abs=c.STAIR_STEP / 2 + 1e-9)
+    assert found["hysteresis_v"] == pytest.approx(width, abs=c.STAIR_STEP + 1e-9)
+
+
+def test_thresholds_refuse_no_switch_or_chatter():
+    levels = c.staircase()
+    with pytest.raises(MeasurementError):
+        c.thresholds(levels, np.zeros(len(levels), dtype=int))
+    chatter = decisions(levels, 0.0, 0.0)
+    chatter[len(levels) // 4] ^= 1
+    chatter[len(levels) // 4 + 2] ^= 1
+    with pytest.raises(MeasurementError):
+        c.thresholds(levels, chatter)
+
+
+# ------------------------------------------------------------------------------
+# Noise and netlist readers
+# ------------------------------------------------------------------------------
+
+def test_sampled_noise_known_values():
+    # 4kT/C at 300 K with 0.5 pF is 182 uV rms
+    found = c.sampled_noise(31.25e-15, 16, 300 - 273.15, 0.0, 1e7)
+    assert found["ktc_v"] == pytest.approx(np.sqrt(4 * c.BOLTZMANN * 300 / 0.5e-12), rel=1e-6)
+    assert found["ktc_v"] == pytest.approx(182e-6, rel=0.01)
+    doubled = c.sampled_noise(31.25e-15, 8, 26.85, 0.0, 1e7)
+    assert doubled["ktc_v"] == pytest.approx(found["ktc_v"] * np.sqrt(2))
+    opamp = c.sampled_noise(31.25e-15, 16, 26.85, 20e-9, 16e6)
+    assert opamp["opamp_v"] == pytest.approx(20e-9 * np.sqrt(np.pi / 2 * 16e6))
+
+
+def test_printed_values_and_failures():
+    log = "gain_low            =  1.976325e+03\nunity_hz = 1.68e+07\nnoise:\nunity_hz = 1.70e+07\n"
+    assert c.printed(log, ["gain_low", "unity_hz"]) == {"gain_low": 1976.325, "unity_hz": 1.70e7}
+    with pytest.raises(MeasurementError):
+        c.printed(log, ["white_v"])
+    with pytest.raises(MeasurementError):
+        c.printed("white_v = nan\n", ["white_v"])
+
+
+NETLIST = """.subckt integrator1 A B
+XC1 TAP BPP sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+XC2 TAP BPP sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+XC3 TAN BPN sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+XC4 TAN BPN sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+XC5 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 W=3.8 L=3.8
+.ends integrator1
+"""
+
+
+def test_sampling_units_counts_one_side():
+    assert c.sampling_units(NETLIST) == (2, 3.8, 3.8)
+
+
+def test_sampling_units_refuse_unequal_sides_or_missing_cell():
+    with pytest.raises(MeasurementError):
+        c.sampling_units(NETLIST.replace("XC4 TAN BPN", "XC4 TAN OTHER"))
+    with pytest.raises(MeasurementError):
+        c.sampling_units(NETLIST.replace("integrator1", "integrator9"))
+    with pytest.raises(MeasurementError):
+        c.sampling_units(NETLIST.replace("XC2 TAP BPP sky130_fd_pr__cap_mim_m3_1 W=3.8", "XC2 TAP BPP sky130_fd_pr__cap_mim_m3_1 W=4"))

@@ -96,18 +96,22 @@ The two commands below do all set-up.
 
 | Command | Action |
 |---|---|
-| `make` | Builds the sequencer and the layouts and runs the typical-corner modulator bench, printing its figures |
+| `make` | Builds the sequencer, the model and the layouts and runs the typical-corner modulator bench, printing its figures |
 | `make test` | What CI runs: builds from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-`make` ends with the status of `signoff sim`, which is non-zero while a row
-at tt is not measured (the rows that need the model). `make speed` records
-the CPU time per whole-circuit cycle at tt and ss_cold, and `make crossings`
-runs each block's shortest bench at the corner crossings of
-signoff/crossings/crossings.toml. Neither gates CI.
-.ci/run installs the Python packages that the project imports (numpy and
-pytest) and any missing Debian tools (make, Icarus Verilog, ngspice, Magic,
-Netgen, KLayout, Yosys) before it calls `make test`. It needs the SKY130 PDK
-under $PDK_ROOT.
+`make` ends with the status of `signoff sim`. `make speed` records the CPU
+time per whole-circuit cycle at tt and ss_cold, `make crossings` runs each
+block's shortest bench at the corner crossings of
+signoff/crossings/crossings.toml, `make linearity` runs the model at 32
+amplitudes and five tone frequencies with the settings of the last
+typical-corner sign-off run, and `make plots` draws the datasheet's curves
+from a sign-off run. None of them gates CI. `make logic` and `make flow` run
+the sequencer's bench and flow on their own.
+.ci/run installs the Python packages that the project imports (numpy, scipy
+and pytest) and any missing Debian tools (make, Icarus Verilog, Verilator,
+ngspice, Magic, Netgen, KLayout, Yosys) before it calls `make test`. It
+needs the SKY130 PDK under $PDK_ROOT, OpenROAD and the OpenROAD flow scripts
+under $FLOW_HOME.
 
 ## 5. Repository
 
@@ -116,8 +120,10 @@ under $PDK_ROOT.
 | design/ | One subcircuit a file: bootstrap_switch, ota1, ota2, comparator, clock_gen, bias, output_clamp, integrator1, integrator2, modulator |
 | layout/ | Magic scripts of the drawn cells: bootstrap_switch, ota1, integrator1 |
 | rtl/ | test_sequencer.sv |
-| benches/ | ngspice decks of the benches that signoff runs |
-| iwami_sigma/ | Measurements and the modulator command bench |
-| tests/ | pytest tests of the measurements |
+| model/ | Real-number model of the loop and its clock and input bench |
+| flow/ | Stock OpenROAD flow of the sequencer on sky130hd and its timing figures |
+| benches/ | ngspice decks of the benches that signoff runs, and the sequencer's SystemVerilog benches |
+| iwami_sigma/ | Measurements, the corner characterisation, the model runner and the command benches |
+| tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | Configurations (the modulator, and one of kind analog for each drawn cell), locked limits, the pending list, and the crossings configuration outside CI |
 | doc/ | Design review table and design notes |
