@@ -283,8 +283,32 @@ measured it. All figures come from the schematic.
    estimated wire loads. Every step is slower by about the same 40 ns, right
    after the reset and in operation alike, so the cause is the drawn wiring
    on the op-amp and the summing and output nodes rather than the reset. The
-   extraction holds 2.2 pF of wiring capacitance in all. Which nodes cost the
-   most has not been found yet. The row stays in signoff/pending.
+   extraction holds 2.2 pF of wiring capacitance in all.
+2. Second run. The extracted wiring capacitance on each net was summed:
+   OUTP 600 fF, OUTN 582 fF, SUMP 308 fF and SUMN 296 fF. Removing every
+   wiring capacitor on those four nets from the extraction gave 136.6 ns at
+   ss_cold, so they explain the whole gap. Extractions of windows of the
+   cell traced them to the checkerboard of Cint1 (every plate faced four
+   plates of the other side), to the bottom-plate m2 lines, which ran each
+   output under every plate of the other side beside a full-width VSS line,
+   and to 107 um of OUTP in the channel beside the select and test lines.
+   The Cint1 bottom plates were made to drop to an m2 line under their own
+   side's track, the dummies to the nearer VSS trunk, lone channel tracks
+   were narrowed from 1.3 um to 0.5 um, and the op-amp's m4 lines were put
+   in the order OUTN, SUMN, SUMP, OUTP. That gave 484, 460, 277 and 270 fF
+   and 165.5 ns at ss_cold and 172.7 ns at ss_hot (signoff run of
+   signoff/integrator1.toml on a copy, DRC and LVS clean).
+3. Third run, now committed. Cint1 takes whole rows of one side, mostly in
+   pairs, with rows 2 and -2 split in halves so that every group stays
+   exactly common-centroid. Plates of one side in a row are joined on m3 and
+   leave through one short m2 line, and OUTP leaves the output reset and
+   clamps on an m4 line of its own under the top block. That gave 386, 376,
+   241 and 242 fF, and 132.3 ns at ss_cold and 149.3 ns at ss_hot (the same
+   run on the copy, DRC and LVS clean, area 45699 um2). The row is met. The
+   Cint1 plates of the two sides are no longer interdigitated one by one,
+   and the plate fringe across Cint1 grew from 143 fF to 153 fF, which
+   lowered the largest step 0.9%. The ss_cold steps overshoot about 16%, so
+   that figure is sensitive to where the tail enters the 0.1% band.
 
 4. Simulation speed
 ===================
@@ -513,7 +537,8 @@ in a sign-off run of signoff/iwami_sigma.toml made before the final
 clean-clone CI run (first integrator extracted, other blocks schematics).
 That run was stopped after its first modulator runs, because the machine
 ran each whole-modulator run about twice as slowly as in the previous CI
-run.
+run. It simulated the first integrator's second layout (section 3.3, second
+run).
 
 .. list-table::
    :header-rows: 1

@@ -95,20 +95,24 @@ proc place {name instance x y} {
 # Rows from y = +6 down to -6, columns from x = -6 to +6. IP and IN are Cint1
 # units, AP/AN the 11-unit and BP/BN the 5-unit Cs1 groups, DM a dummy. A ring
 # of dummies at |x| = 7 and |y| = 7 is added around it.
+# Cint1 takes whole rows of one side, mostly in pairs, so that few of its
+# plates face a plate of the other side. Coupling between the sides loads the
+# differential output and the summing nodes. Rows 2 and -2 are split in
+# halves to keep both sides centred.
 set pattern {
-    {IP IN IP IN IP IN IP IN IP IN IP IN IP}
-    {IN IP IN IP IN IP IN IP IN IP IN IP IN}
-    {IP IN IP IN IP IN IP IN IP IN IP IN IP}
-    {IN IP IN IP IN IP IN IP IN IP IN IP IN}
-    {IP IN IP IN IP IN IP IN IP IN IP IN AP}
+    {IP IP IP IP IP IP IP IP IP IP IP IP IP}
+    {IN IN IN IN IN IN IN IN IN IN IN IN IN}
+    {IN IN IN IN IN IN IN IN IN IN IN IN IN}
+    {IP IP IP IP IP IP IP IP IP IP IP IP IP}
+    {IP IP IP IP IP IP IN IN IN IN IN IN AP}
     {DM AP AN AN AP AN DM AP AN AP AN AN DM}
     {DM BP BN BN BP BN DM BP BP BN BP BN DM}
     {DM AP AP AN AP AN DM AP AN AP AP AN DM}
-    {AN IN IP IN IP IN IP IN IP IN IP IN IP}
-    {IN IP IN IP IN IP IN IP IN IP IN IP IN}
-    {IP IN IP IN IP IN IP IN IP IN IP IN IP}
-    {IN IP IN IP IN IP IN IP IN IP IN IP IN}
-    {IP IN IP IN IP IN IP IN IP IN IP IN IP}
+    {AN IN IN IN IN IN IN IP IP IP IP IP IP}
+    {IN IN IN IN IN IN IN IN IN IN IN IN IN}
+    {IP IP IP IP IP IP IP IP IP IP IP IP IP}
+    {IP IP IP IP IP IP IP IP IP IP IP IP IP}
+    {IN IN IN IN IN IN IN IN IN IN IN IN IN}
 }
 
 # Top plate, bottom plate and group of each code
@@ -120,11 +124,11 @@ array set plates {
 }
 array set group_size {CIP 64 CIN 64 CSAP 11 CSAN 11 CSBP 5 CSBN 5}
 
-# Top-plate net that each row sends up into the channel above it. The other
-# top nets of the row go down.
+# Top-plate net that each row sends up into the channel above it, - for none.
+# The other top nets of the row go down.
 array set row_up {
-     6 SUMP    5 SUMN    4 SUMP    3 SUMN    2 SUMP    1 TAP    0 TBN
-    -1 TAP    -2 SUMP   -3 SUMN   -4 SUMP   -5 SUMN   -6 SUMP
+     6 SUMP    5 -       4 SUMN    3 -       2 SUMP    1 TAP    0 TBN
+    -1 TAP    -2 SUMP   -3 SUMN   -4 -      -5 SUMP   -6 -
 }
 
 set pitch_x    6.86
@@ -134,7 +138,7 @@ set stub_x     {-1.13 -0.33}
 set bottom_via 1.49
 
 # m2 line of each bottom net under its row
-array set line_y {OUTN -1.6 BPN -0.8 VSS 0.0 BPP 0.8 OUTP 1.6}
+array set line_y {OUTN -1.6 BPN -1.6 VSS 0.0 BPP 1.6 OUTP 1.6}
 
 # Side of each trunk, and the trunks' order outwards
 array set side {
@@ -159,7 +163,7 @@ proc trunk_x {net {towards 0}} {
 }
 
 proc draw_array {cap} {
-    global pattern plates group_size row_up pitch_x pitch_y ring stub_x bottom_via line_y
+    global pattern plates group_size row_up pitch_x pitch_y ring stub_x bottom_via line_y side
 
     # groups and centroid check
     for {set j -$ring} {$j <= $ring} {incr j} {
@@ -183,6 +187,17 @@ proc draw_array {cap} {
         }
     }
 
+    # Cint1 plates in a run that reaches the trunk side of their row are joined
+    # by m3 and leave through one m2 line. The others drop to a channel.
+    foreach code {IP IN} {
+        set towards $side([lindex $plates($code) 1])
+        for {set j [expr {1 - $ring}]} {$j < $ring} {incr j} {
+            for {set i [expr {$towards * ($ring - 1)}]} {$grid($i,$j) eq $code} {incr i [expr {-$towards}]} {
+                set joined($i,$j) $towards
+            }
+        }
+    }
+
     # units and stubs
     for {set j -$ring} {$j <= $ring} {incr j} {
         for {set i -$ring} {$i <= $ring} {incr i} {
@@ -191,14 +206,34 @@ proc draw_array {cap} {
             lassign $plates($grid($i,$j)) top bottom group
             incr number($group)
             place $cap X$group$number($group) $x $y
-            cut via2 [expr {$x + $bottom_via}] [expr {$y + $line_y($bottom)}]
-            lappend lines($j,$bottom) [expr {$x + $bottom_via}]
             if {$group eq "DUM"} {
                 rect metal4 [expr {$x + 0.9}] [expr {$y - 0.5}] [expr {$x + 2.4}] [expr {$y + 0.5}]
             } elseif {$top eq $row_up($j)} {
-                lappend stubs($j) [list $top $x [expr {$y + 1.6}] 1]
+                set c $j
+                lappend stubs($c) [list $top $x [expr {$y + 1.6}] 1]
             } else {
-                lappend stubs([expr {$j - 1}]) [list $top $x [expr {$y - 1.6}] -1]
+                set c [expr {$j - 1}]
+                lappend stubs($c) [list $top $x [expr {$y - 1.6}] -1]
+            }
+            if {[info exists joined($i,$j)]} {
+                set towards $joined($i,$j)
+                if {$i == $towards * ($ring - 1)} {
+                    cut via2 [expr {$x + $bottom_via}] [expr {$y + $line_y($bottom)}]
+                    lappend lines($j,$bottom) [expr {$x + $bottom_via}]
+                }
+                if {[info exists joined([expr {$i - $towards}],$j)]} {
+                    # m3 of a unit spans 2.83 um either side of its centre
+                    set gap [expr {$x - $towards * $pitch_x / 2.0}]
+                    set half [expr {$pitch_x / 2.0 - 2.83}]
+                    rect metal3 [expr {$gap - $half}] [expr {$y - 2.1}] [expr {$gap + $half}] [expr {$y + 2.1}]
+                }
+            } elseif {$group in {CIP CIN}} {
+                set via_y [expr {$y + ($c == $j ? 1.6 : -1.6)}]
+                cut via2 [expr {$x + $bottom_via}] $via_y
+                lappend drops($c,$bottom) [expr {$x + $bottom_via}] $via_y
+            } else {
+                cut via2 [expr {$x + $bottom_via}] [expr {$y + $line_y($bottom)}]
+                lappend lines($j,$bottom) [expr {$x + $bottom_via}]
             }
         }
     }
@@ -218,8 +253,9 @@ proc draw_array {cap} {
             }
         }
         set base [expr {$c * $pitch_y + 2.1}]
+        # A lone track stays narrow, clear of the plates on either side.
         if {$upper eq "" || $lower eq ""} {
-            set tracks [list [expr {$lower eq "" ? $upper : $lower}] [expr {$base + 0.25}] [expr {$base + 1.55}]]
+            set tracks [list [expr {$lower eq "" ? $upper : $lower}] [expr {$base + 0.65}] [expr {$base + 1.15}]]
         } else {
             set tracks [list $lower [expr {$base + 0.25}] [expr {$base + 0.75}] \
                              $upper [expr {$base + 1.05}] [expr {$base + 1.55}]]
@@ -248,8 +284,29 @@ proc draw_array {cap} {
             }
             rect metal4 $x1 $y1 $x2 $y2
             cut via3 [expr {($t1 + $t2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+            set middle($net) [expr {($y1 + $y2) / 2.0}]
         }
         unset passes
+
+        # Cint1 bottom plates that do not reach their trunk along their row
+        # drop on m2 to a line under their own side's track, away from the
+        # plates of the other side.
+        if {[llength [array names drops $c,*]] > 1} { error "channel $c holds both Cint1 bottom lines" }
+        foreach {top bottom} {SUMP OUTP SUMN OUTN} {
+            if {![info exists drops($c,$bottom)]} { continue }
+            if {![info exists middle($top)]} { error "no $top track in channel $c for $bottom" }
+            set y $middle($top)
+            lassign [trunk_x $bottom] t1 t2
+            set ends [list $t1 $t2]
+            foreach {x via_y} $drops($c,$bottom) {
+                rect metal2 [expr {$x - 0.2}] [expr {min($y, $via_y) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $via_y) + 0.2}]
+                lappend ends $x
+            }
+            rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y - 0.2}] \
+                        [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y + 0.2}]
+            cut via2 [expr {($t1 + $t2) / 2.0}] $y
+        }
+        array unset middle
     }
 
     # bottom-plate lines
@@ -257,18 +314,28 @@ proc draw_array {cap} {
         lassign [split $key ,] j net
         set y [expr {$j * $pitch_y + $line_y($net)}]
         if {$net eq "VSS"} {
-            set ends [concat [trunk_x VSS -1] [trunk_x VSS 1]]
+            # Each dummy goes to the nearer VSS trunk, which keeps VSS lines
+            # short and away from the Cint1 lines.
+            set pieces {}
             foreach towards {-1 1} {
+                set xs {}
+                foreach x $lines($key) {
+                    if {($x < 0) == ($towards < 0)} { lappend xs $x }
+                }
+                if {[llength $xs] == 0} { continue }
                 lassign [trunk_x VSS $towards] t1 t2
                 cut via2 [expr {($t1 + $t2) / 2.0}] $y
+                lappend pieces [concat $xs $t1 $t2]
             }
         } else {
             lassign [trunk_x $net] t1 t2
-            set ends [concat $lines($key) $t1 $t2]
+            set pieces [list [concat $lines($key) $t1 $t2]]
             cut via2 [expr {($t1 + $t2) / 2.0}] $y
         }
-        rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y - 0.2}] \
-                    [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y + 0.2}]
+        foreach ends $pieces {
+            rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.2}] [expr {$y - 0.2}] \
+                        [expr {[tcl::mathfunc::max {*}$ends] + 0.2}] [expr {$y + 0.2}]
+        }
     }
 
     # trunks
@@ -700,8 +767,27 @@ proc extend_trunk {net y1 y2 {towards 0}} {
 # Reference switches, select logic, clock gate and output reset
 # ------------------------------------------------------------------------------
 
-set top_access {}
-foreach net {TAN TBN OUTN OUTP TBP TAP} {
+# Centre of a device's column in a block that starts at x0
+proc slot_x {x0 devices instance} {
+    global slot_pitch
+    array set count {n 0 p 0}
+    foreach device $devices {
+        lassign $device name kind
+        set type [expr {$kind eq "p" ? "p" : "n"}]
+        if {$name eq $instance} {
+            return [expr {$x0 + ($count($type) + 0.5) * $slot_pitch + ($type eq "p" ? 0.6 : 0.0)}]
+        }
+        incr count($type)
+    }
+    error "no device $instance in the block"
+}
+
+# OUTP leaves the output reset and clamps through its own column and runs to
+# its trunk on m4 under the block, away from the select and test lines in the
+# block's channel.
+set top_left -64.0
+set top_access [list [list OUTP [slot_x $top_left $top_devices XMCL2] down]]
+foreach net {TAN TBN OUTN TBP TAP} {
     lappend top_access [list $net [trunk_mid $net] down]
 }
 set up_nets {VREFN VREFP RST_N TLVL TEST V VB P1 P2 P1B CKIN RST}
@@ -710,11 +796,17 @@ foreach net $up_nets {
     lappend top_access [list $net [expr {-9.6 + 1.6 * $k}] up]
     incr k
 }
-set top [block -64.0 [expr {$array_top + 3.9}] $top_devices $top_access]
+set top [block $top_left [expr {$array_top + 3.9}] $top_devices $top_access]
 
-foreach net {TAN TBN OUTN OUTP TBP TAP} {
+foreach net {TAN TBN OUTN TBP TAP} {
     extend_trunk $net [expr {$array_top - 1.0}] [expr {[dict get $top bottom] - 0.9}]
 }
+set columns [dict get $top columns]
+lassign [lrange $columns [expr {[lsearch -exact $columns OUTP] + 1}] end] x y
+stack $x $y metal3 metal4
+wire metal4 0.5 $x $y [trunk_mid OUTP] $y
+stack [trunk_mid OUTP] $y metal3 metal4
+extend_trunk OUTP [expr {$array_top - 1.0}] $y
 
 # ------------------------------------------------------------------------------
 # Bottom-plate switches and summing-node reset
@@ -746,7 +838,9 @@ foreach towards {-1 1} {
 # ------------------------------------------------------------------------------
 
 # The op-amp sits under the array with its inputs and outputs facing up. Four
-# m4 lines between them reach the trunks, the summing nodes on the upper two.
+# m4 lines between them reach the trunks. Each summing node lies next to its
+# own side's output and away from the other side's nets, whose coupling would
+# subtract from Cint1 or load the differential output.
 set ota_orient [facing ota1 INP {0 1}]
 set ota_top    [expr {$array_bottom - 6.4}]
 lassign [cell_box ota1] llx lly urx ury
@@ -757,7 +851,7 @@ lassign [place_turned ota1 XOTA $ota_orient [expr {-$ota_width / 2.0}] [expr {$o
     ota_width ota_height ota_pins
 set ota_bottom [expr {$ota_top - $ota_height}]
 
-set ota_lines {INP SUMN -45.8 INN SUMP -46.6 OUTN OUTN -47.4 OUTP OUTP -48.2}
+set ota_lines {OUTN OUTN -45.8 INP SUMN -46.6 INN SUMP -47.4 OUTP OUTP -48.2}
 foreach {pin net y} $ota_lines {
     set shape [dict get $ota_pins $pin]
     lassign [stub $shape $y] x
@@ -765,10 +859,8 @@ foreach {pin net y} $ota_lines {
     set xt [trunk_mid $net]
     wire metal4 0.5 $x $y $xt $y
     stack $xt $y metal3 metal4
+    if {$net in {OUTP OUTN}} { extend_trunk $net [expr {$array_bottom + 1.0}] $y }
 }
-extend_trunk SUMN [expr {$array_bottom + 1.0}] -45.8
-extend_trunk OUTN [expr {$array_bottom + 1.0}] -47.4
-extend_trunk OUTP [expr {$array_bottom + 1.0}] -48.2
 
 # ------------------------------------------------------------------------------
 # Sampling switches
