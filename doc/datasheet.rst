@@ -285,9 +285,13 @@ The characteristics are given over the four corners below.
      - 125 C
      - Low
 
-Every figure in the table below comes from the clean-clone CI run of
-``signoff run signoff/iwami_sigma.toml`` (verdict SIGNOFF OPEN), as printed in
-its results table. The minimum and maximum are taken over the corners that
+The figures in the table below come from the clean-clone CI run of
+``signoff run signoff/iwami_sigma.toml`` (verdict SIGNOFF OPEN) that the
+README's results table gives, made with the earlier layout of the first
+integrator. The settling rows come from the first integrator's own
+configuration (signoff/integrator1.toml) on its present layout, in the
+clean-clone CI run of the present design, and the mean-error rows at
++/-0.5 FS were met again in that run. The minimum and maximum are taken over the corners that
 the bench column names, and the typical figure is the one at tt where the run
 lists it. The source column says what was simulated:
 
@@ -349,18 +353,11 @@ lists it. The source column says what was simulated:
      - 600 max
      - ron, ss_cold
      - X
-   * - First integrator settling to 0.1% of its largest steps
-     - 179.9
+   * - First integrator settling to 0.1% of its largest steps, the steps
+       after RST_N rises included
+     - 132.3
      -
-     - 186.2
-     - ns
-     - 160 max
-     - settling, ss_cold and ss_hot
-     - E
-   * - First integrator settling to 0.1% on the first steps after RST_N rises
-     - 179.9
-     -
-     - 186.2
+     - 149.3
      - ns
      - 160 max
      - settling, ss_cold and ss_hot
@@ -469,9 +466,8 @@ first integrator extracted, the other blocks schematics). The model is run
 at 13 amplitudes from -20 dBFS to -1 dBFS with a 4.9 kHz tone, 2^17 cycles
 each, and the SNDR is read after sinc3 decimation by 16 over 20 Hz to
 20 kHz with a 4-term Blackman-Harris window. The figures below come from the
-sign-off run of signoff/iwami_sigma.toml made before the final clean-clone
-CI run (section 7 of the design notes). The final CI run gives the same rows
-in the README's results table.
+final clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
+(section 7 of the design notes).
 
 .. list-table::
    :header-rows: 1
@@ -483,28 +479,28 @@ in the README's results table.
      - ff_hot
      - Limit
    * - Peak SNDR, dB
-     - 68.70
-     - 68.37
-     - 69.79
-     - 68.52
+     - 69.42
+     - 69.41
+     - 69.32
+     - 69.68
      - 68 min (74 stretch)
    * - Amplitude at the peak, dBFS
      - -6
      - -6
-     - -5
+     - -3.5
      - -5
      -
    * - Worst third harmonic, dBc (at -1 dBFS)
+     - -60.7
      - -60.2
-     - -60.2
-     - -61.1
-     - -60.4
+     - -60.3
+     - -60.0
      -
    * - Model ones at +3/8 FS and -3/8 FS in test mode
+     - 89, 41
      - 88, 41
-     - 88, 40
      - 88, 41
-     - 88, 41
+     - 89, 40
      - 88 and 40, within 4
    * - Sample noise per sample, kT/C and ota1 (estimates), uV rms
      - 182, 180
@@ -717,8 +713,10 @@ layout/. integrator1 places ota1 and two bootstrap_switch instances beside a
 15 x 15 array of MIM units, which holds Cint1 and both Cs1 groups of each
 side, each group centred on the array, with dummies around them. Every other
 block is a schematic. The drawn cells passed DRC in KLayout's and Magic's
-rules, LVS in Netgen and extraction in the clean-clone CI run, and their
-areas in that run are listed below.
+rules, LVS in Netgen and extraction in the clean-clone CI runs, and their
+areas are listed below. ota1's figure comes from the run before the first
+integrator was redrawn, because ota1's configuration had not run yet in the
+run of the present layout.
 
 .. list-table::
    :header-rows: 1
@@ -733,8 +731,8 @@ areas in that run are listed below.
      - 7382 um2
      - Signed off
    * - integrator1
-     - 45818 um2
-     - Open on its settling row (section 10)
+     - 45699 um2
+     - Signed off in the clean-clone CI run of the present layout
 
 The layout of integrator1 is shown below, rendered by ``make plots`` from
 build/layout/integrator1.mag.
@@ -754,7 +752,7 @@ list (signoff/pending).
    * - Item
      - State
    * - Stretch SNDR (74 dB)
-     - 68.4 dB to 69.8 dB on the model (section 4.1), a stretch row that
+     - 69.3 dB to 69.7 dB on the model (section 4.1), a stretch row that
        gates nothing
    * - Gate voltage of any device (2.0 V)
      - 2.057 V at ff_hot with the extracted first integrator (2.010 V on
@@ -764,9 +762,6 @@ list (signoff/pending).
    * - Gate-node excursion beyond a rail (0.03 V)
      - 0.097 V at ff_hot, the select output S4B when RST rises, and S4B
        and S2B when TH or TL switches at test entry
-   * - First integrator settling (160 ns), in operation and after RST_N
-     - 179.9 ns at ss_cold and 186.2 ns at ss_hot on the extracted layout,
-       against 136.8 ns on the schematic, slowed by the drawn wiring
    * - Clamp gain at the normal peak swing
      - Not yet a judged row at ff_hot and ss_cold
    * - Reference source impedance

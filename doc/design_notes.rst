@@ -313,6 +313,19 @@ measured it. All figures come from the schematic.
 4. Simulation speed
 ===================
 
+The clean-clone CI run of the present design ran on a machine on which each
+whole-modulator run of 304 cycles took about 35 to 40 CPU minutes with eight
+runs at once, against 9 to 12 minutes in the run described below. The
+modulator bench's characterisation and model runs took about 4 minutes of
+each. At that rate the whole run takes well over the 120 minutes that CI
+allows, and the stress bench alone needs more than its former time-out of
+60 minutes, which is now 150. That run had reached the second group of
+whole-modulator and test-mode runs after about 70 minutes, and its end is not
+recorded here. Cutting the whole-modulator runs' cost is the open item
+ci_cpu_time.
+
+The run described below is the one before the model was added.
+
 The whole .ci/run on a clean clone, with the drawn cells extracted into every
 whole-circuit run, took 49.7 minutes of wall time and 237 CPU minutes (user
 14123 s and system 95 s from /usr/bin/time -v) on eight hardware threads,
@@ -533,12 +546,9 @@ suppresses it in band.
 -----------------------------------
 
 The table gives the figures that the modulator bench printed at each corner
-in a sign-off run of signoff/iwami_sigma.toml made before the final
-clean-clone CI run (first integrator extracted, other blocks schematics).
-That run was stopped after its first modulator runs, because the machine
-ran each whole-modulator run about twice as slowly as in the previous CI
-run. It simulated the first integrator's second layout (section 3.3, second
-run).
+in the clean-clone CI run of the present design (first integrator extracted
+with its third layout of section 3.3, other blocks schematics). That run had
+not finished its other benches when these notes were written (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -549,54 +559,61 @@ run).
      - ss_hot
      - ff_hot
    * - First-integrator gain c1
-     - 0.2462
-     - 0.2467
-     - 0.2467
-     - 0.2454
+     - 0.2441
+     - 0.2449
+     - 0.2448
+     - 0.2431
    * - Cubic term c3 (mean of both bits)
-     - 0.00033
-     - 0.00019
-     - -0.00009
-     - 0.00056
+     - 0.00013
+     - 0.00009
+     - 0.00009
+     - 0.00018
    * - Fit residual, FS rms
-     - 0.00031
-     - 0.00027
-     - 0.00029
-     - 0.00036
+     - 0.00018
+     - 0.00015
+     - 0.00015
+     - 0.00021
    * - y1 and y2 clamp levels, FS
      - 1.61, 1.51
      - 1.55, 1.51
      - 1.47, 1.39
      - 1.58, 1.44
    * - y2 settling time constant, ns
-     - 17.8
-     - 54.7
-     - 34.5
-     - 17.6
+     - 18.5
+     - 56.8
+     - 34.1
+     - 17.7
    * - Sample noise, kT/C and ota1, uV rms
      - 182, 180
      - 149, 159
      - 194, 188
      - 228, 208
    * - Peak SNDR of the model, dB (at dBFS)
-     - 68.70 (-6)
-     - 68.37 (-6)
-     - 69.79 (-5)
-     - 68.52 (-5)
+     - 69.42 (-6)
+     - 69.41 (-6)
+     - 69.32 (-3.5)
+     - 69.68 (-5)
    * - Model test-mode counts
+     - 89, 41
      - 88, 41
-     - 88, 40
      - 88, 41
-     - 88, 41
+     - 89, 40
 
-The residual of 0.3 mV rms is left by the second step of each pair, whose
-error follows the order of the pairs rather than x, v or y1. Terms in the
+With the earlier layout of the first integrator (section 3.3, first run), a
+sign-off run made before the CI run gave a peak SNDR of 68.37 dB to 69.79 dB
+and a cubic term of up to 0.00056, with a fit residual of 0.27 to 0.36 mV.
+That run was stopped after its first modulator runs, because the machine ran
+each whole-modulator run about twice as slowly as in the previous CI run.
+
+The residual, 0.3 mV rms with the earlier layout, is left by the second step
+of each pair, whose error followed the order of the pairs rather than x, v
+or y1 in the analysis of that layout's run. Terms in the
 previous bit, the previous step and powers of y1 were tried in the analysis
 and did not remove it. It is not in the model.
 
 The ideal loop with the same tone and sample noise peaks at 70.56 dB, so the
-fitted first-integrator charge costs about 2 dB, mostly through its cubic
-term. The worst third harmonic of every corner, about -60 dBc, lies at
+circuit errors cost about 1 dB at the peak. No breakdown of that loss by
+error was run for the final layout. The worst third harmonic of every corner, about -60 dBc, lies at
 -1 dBFS, where the ideal loop gives the same. The ideal loop's SNDR at
 -3 dBFS moves by up to 3 dB when the tone is moved between 4.8 kHz and
 5.0 kHz, so the peak is read over 13 amplitudes from -20 dBFS to -1 dBFS,
@@ -615,7 +632,7 @@ signoff/pending.
 7.3 Linearity record
 --------------------
 
-``make linearity`` ran the model with the tt settings of that sign-off run
+``make linearity`` ran the model with the tt settings of that CI run
 at 32 amplitudes from -40 dBFS to 0 dBFS and five tones. The peak SNDR and
 the worst third harmonic of each tone are given below. The worst harmonic
 lies at 0 dBFS, where the loop overloads.
@@ -628,29 +645,29 @@ lies at 0 dBFS, where the loop overloads.
      - At
      - Worst HD3
    * - 1.1 kHz
-     - 69.13 dB
+     - 70.05 dB
      - -3.9 dBFS
-     - -64.0 dBc
+     - -62.2 dBc
    * - 2.3 kHz
-     - 68.96 dB
-     - -5.2 dBFS
-     - -56.9 dBc
+     - 70.17 dB
+     - -3.9 dBFS
+     - -54.8 dBc
    * - 3.9 kHz
-     - 68.53 dB
+     - 69.56 dB
      - -5.2 dBFS
-     - -50.0 dBc
+     - -48.3 dBc
    * - 4.9 kHz
-     - 68.04 dB
+     - 69.74 dB
      - -5.2 dBFS
-     - -46.7 dBc
+     - -45.2 dBc
    * - 6.1 kHz
-     - 68.18 dB
+     - 69.19 dB
      - -5.2 dBFS
-     - -43.5 dBc
+     - -42.2 dBc
 
-The 32-point grid misses the -6 dBFS amplitude at which the 13-point sweep
-of the sign-off bench found 68.70 dB at 4.9 kHz, so the two peaks differ by
-0.7 dB.
+The 32-point grid and the 13-point sweep of the sign-off bench sample
+different amplitudes, so their peaks at 4.9 kHz differ (69.74 dB here,
+69.42 dB in the bench).
 
 8. Sequencer bench, reset test and flow
 =======================================

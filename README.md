@@ -31,17 +31,17 @@ drawn bootstrap_switch.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/iwami_sigma.toml`, as
-`make test` ran it in .ci/run on a clean clone (verdict SIGNOFF OPEN). In every
-whole-circuit run and in the settling bench, the first integrator (with ota1
-and its two sampling switches) and the second integrator's sampling switches
-are their extracted layouts, with capacitance only. The other blocks are
-schematics, so signoff marks those rows "on the schematic". switch_ron is
-judged on the extracted switch alone. The op-amp rows (gain, headroom,
-mismatch, stability) judge the schematics of ota1 and ota2, because those
-benches read devices by name. The real-number model is not built, so no
-figure comes from the model. The rows that are not met, or not measured yet,
-are listed with their reasons in signoff/pending, and the design notes give
-the attempts made on each.
+`make test` ran it in .ci/run on a clean clone of the design before the
+real-number model, the sequencer's benches and the redrawn first integrator
+were added (verdict SIGNOFF OPEN). In every whole-circuit run and in the
+settling bench, the first integrator (with ota1 and its two sampling
+switches) and the second integrator's sampling switches are their extracted
+layouts, with capacitance only. The other blocks are schematics, so signoff
+marks those rows "on the schematic". switch_ron is judged on the extracted
+switch alone. The op-amp rows (gain, headroom, mismatch, stability) judge the
+schematics of ota1 and ota2, because those benches read devices by name. The
+rows that are not met are listed with their reasons in signoff/pending, and
+the design notes give the attempts made on each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,6 +77,21 @@ same run. bootstrap_switch (351 um2) and ota1 (7382 um2) signed off, with
 137.2 ohm of switch on-resistance at ss_cold, and 65.8 dB and 66.1 dB of ota1 gain at
 ss_cold and ff_hot on their extractions. integrator1 (45818 um2) is open on
 its settling row (179.5 ns at ss_cold and 185.8 ns at ss_hot against 160 ns).
+
+The clean-clone CI run of the present design had passed the stages below
+when this was written. bootstrap_switch (with its planted layout fault) and
+integrator1 reached SIGNOFF PASS, and in signoff/iwami_sigma.toml the
+modulator bench had finished its runs without an input and at +/-0.5 FS at
+every corner. The rest of that run (the mid-scale and mismatch runs, test
+mode, stress, power, start-up, the block benches, the sequencer's bench and
+flow, the planted faults and ota1's configuration) had not finished.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Peak SNDR in the 20 kHz band, dB | at least 68 | 69.42 | 69.41 | 69.32 | 69.68 | model with this corner's block figures |
+| Mean error at -0.5 and +0.5 FS, FS | at most 0.03 | 0.0078 | 0.0078 | 0 | 0 | transistors, first integrator extracted |
+| Ones density of the model against the transistors | at most 0.02 | 0.0117 | 0.0039 | 0 | 0.0078 | model and transistors |
+| First integrator settling to 0.1%, ns | at most 160 | | 132.3 | 149.3 | | extracted first integrator (integrator1 configuration) |
 
 ## 3. Sign-off
 
@@ -126,4 +141,4 @@ under $FLOW_HOME.
 | iwami_sigma/ | Measurements, the corner characterisation, the model runner and the command benches |
 | tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
 | signoff/ | Configurations (the modulator, and one of kind analog for each drawn cell), locked limits, the pending list, and the crossings configuration outside CI |
-| doc/ | Design review table and design notes |
+| doc/ | Datasheet with its plots, design review table and design notes |
