@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -19,18 +18,7 @@ RECORD_CYCLES = 2 ** 17
 
 def settings_of(path):
     """Model settings that a modulator run wrote, or the ideal loop's for none."""
-    if path is None:
-        return {}
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no model settings")
-    try:
-        settings = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not isinstance(settings, dict) or not settings:
-        raise MeasurementError(f"{path}: not a table of settings")
-    return settings
+    return {} if path is None else model.read_settings(path)
 
 
 def main(argv=None):

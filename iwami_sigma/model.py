@@ -2,6 +2,7 @@
 # model.py    Runs of the real-number model
 # ------------------------------------------------------------------------------
 
+import json
 import math
 import subprocess
 from pathlib import Path
@@ -59,3 +60,21 @@ def read_bits(path, cycles):
     if len(text) != cycles or set(text) - {"0", "1"}:
         raise MeasurementError(f"{path}: {len(text)} characters, not {cycles} bits of 0 and 1")
     return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+
+
+def read_settings(path):
+    """Plusargs of the model at one corner, as the modulator bench wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no model settings")
+    try:
+        settings = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not isinstance(settings, dict) or not settings:
+        raise MeasurementError(f"{path}: not a table of settings")
+    for name, value in settings.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{path}: setting {name} is {value!r}, not a number")
+    plusargs(settings)
+    return settings

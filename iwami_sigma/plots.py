@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import json
 import math
 import os
 import re
@@ -144,24 +143,6 @@ def read_sweep(path):
 def peak_amplitude(sweep):
     """Amplitude (dBFS) of the highest SNDR in a sweep."""
     return float(sweep[int(np.argmax(sweep[:, 1])), 0])
-
-
-def read_settings(path):
-    """Plusargs of the model at one corner, as the modulator bench wrote them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no model settings")
-    try:
-        settings = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if not isinstance(settings, dict) or not settings:
-        raise MeasurementError(f"{path}: not a table of settings")
-    for name, value in settings.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MeasurementError(f"{path}: setting {name} is {value!r}, not a number")
-    model.plusargs(settings)
-    return settings
 
 
 def read_figures(path):
@@ -523,7 +504,7 @@ def gather(name, spec, corners, rows):
 
     if name == "spectrum":
         folder = bench_run(spec, "modulator", SPECTRUM_CORNER)
-        sweep, settings = read_sweep(folder / "sweep.csv"), read_settings(folder / "model_settings.json")
+        sweep, settings = read_sweep(folder / "sweep.csv"), model.read_settings(folder / "model_settings.json")
         frequency, level, values = model_spectrum(folder, sweep, settings)
         return [("spectrum.png", f"{folder}/model_settings.json and sweep.csv",
                  lambda: draw_spectrum(frequency, level, values))]

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from iwami_sigma import MeasurementError
-from iwami_sigma.plots import (coherent_scale, dc_errors, main, peak_amplitude, read_ron, read_settings, read_settling,
+from iwami_sigma.model import read_settings
+from iwami_sigma.plots import (coherent_scale, dc_errors, main, peak_amplitude, read_ron, read_settling,
                                read_sweep, render_layout, spec_folder, write_sources)
 from iwami_sigma.spectrum import power_spectrum
 
