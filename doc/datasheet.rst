@@ -657,7 +657,11 @@ output. At ff_hot a clamp conducts 24 nA at the 0.9 V differential peak of
 normal operation, 1 uA at 1.2 V and 10 uA at 1.5 V. In a stress run on the
 schematic at ff_hot with the clamps in place (design notes, section 2.5) the
 overloaded y2 rested at 1.3 V to 1.45 V, and every op-amp output stayed at
-least 0.13 V inside the rails.
+least 0.13 V inside the rails. The modulator bench's characterisation drives
+both integrators onto their clamps at every corner, and in the clean-clone
+CI run of the present design y1 rested at 1.47 FS to 1.61 FS and y2 at
+1.39 FS to 1.51 FS (extracted first integrator, lowest at ss_hot). The model
+holds its outputs at those levels.
 
 An overloaded loop is reset by RST_N, which clears both integrators and the
 comparator latch. The stress bench takes RST_N low for one cycle in cycle 44,
