@@ -11,12 +11,17 @@ RINP  INPS  INP 200
 RINN  INNS  INN 200
 VTEST TEST  0 0
 
-* KLU takes about a fifth less time than the default solver here
-.options klu
+* Tolerances of the whole-circuit transients but the settling and stress
+* benches: a charge tolerance of 0.1 fC (the default is 0.01 fC), 100 pA,
+* 10 uV and a relative tolerance of 3e-3, with time steps of at most 40 ns,
+* took 48% of the Newton iterations of reltol 2e-3 with the other defaults
+* and 10 ns steps. Over 48 cycles at tt and +0.5 FS the bits were the same,
+* and y1 and y2 within 0.7 mV of a run at reltol 5e-4 with the defaults.
+.options reltol=3e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5 klu
 
 .control
 save v(sup) i(vsup) v(refps) i(brefp) v(refns) i(brefn) v(vcms) i(bvcm) v(ibias)
-tran 10n 34.375u
+tran 10n 34.375u 0 40n
 let psup = -v(sup)*i(vsup)
 let pref = -v(refps)*i(brefp) - v(refns)*i(brefn) - v(vcms)*i(bvcm)
 let pbias = 10u*v(ibias)

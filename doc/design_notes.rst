@@ -135,6 +135,13 @@ Each failure met during design is listed with its cause and fix.
 - The opamp_op fixture found no operating point at ff, 1.95 V and -40 C, with
   a singular matrix at the refresh capacitors' switch nodes. 1 Tohm from
   every node to ground (rshunt) mends it.
+- In the clean-clone CI run of the model's first commit, the characterisation
+  of mismatch sample 3 at tt stopped with "no single clean switch on the
+  rising staircase": BS stayed high on every level of the comparator bench's
+  staircase, which then ran from -12 mV to +12 mV, so that sample's offset
+  lay beyond 12 mV (sample 2 read -7 mV). The staircase keeps its 2 mV steps
+  within +/-12 mV and adds levels at 16, 24, 32, 48 and 64 mV of each sign,
+  23 levels each way in place of 13.
 
 2.6 Layout
 ----------
@@ -313,16 +320,98 @@ measured it. All figures come from the schematic.
 4. Simulation speed
 ===================
 
-The clean-clone CI run of the present design ran on a machine on which each
-whole-modulator run of 304 cycles took about 35 to 40 CPU minutes with eight
-runs at once, against 9 to 12 minutes in the run described below. The
-modulator bench's characterisation and model runs took about 4 minutes of
-each. At that rate the whole run takes well over the 120 minutes that CI
-allows, and the stress bench alone needs more than its former time-out of
-60 minutes, which is now 150. That run had reached the second group of
-whole-modulator and test-mode runs after about 70 minutes, and its end is not
-recorded here. Cutting the whole-modulator runs' cost is the open item
-ci_cpu_time.
+The clean-clone CI run of the model's first commit ran on a machine with
+eight threads on which each whole-modulator run of 304 cycles took 2,070 to
+2,430 s of analysis time with eight runs at once, against 563 to 726 s in the
+run described in section 4.2. Alone on that machine, 48 cycles of the same
+run at tt and +0.5 FS took 177.7 CPU s, so sharing the machine doubled the
+time of each run. The characterisation took 234 to 347 s of each modulator
+run there. That run did not finish within 120 minutes, and mismatch sample 3
+stopped in its characterisation (section 2.5). Section 4.1 gives the cuts
+made since; ci_cpu_time stays open.
+
+4.1 Cuts in the simulation time
+-------------------------------
+
+Each setting was run over the first 48 cycles of the whole modulator at tt
+and +0.5 FS (RST_N released in cycle 32, so 15 cycles after it), several at
+once, and judged by the Newton iterations, which the sharing does not
+change, and against a run at reltol 5e-4 with the other tolerances at their
+defaults: the bits of cycles 33 to 47, and y1 and y2 late in each sampling
+phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (reltol 2e-3, KLU and 10 ns steps unless given)
+     - Newton iterations
+     - Against reltol 5e-4
+   * - As committed before
+     - 62,585
+     - same bits; 0.03 mV in y1, 0.17 mV in y2
+   * - trtol 14 or 20; bypass 1
+     - 62,585; 62,636
+     - not compared
+   * - Gear integration
+     - 90,118
+     - not compared
+   * - chgtol 1e-13 (default 1e-14)
+     - 39,306
+     - same bits; 0.36 mV
+   * - chgtol 1e-12
+     - 22,620
+     - 7 of 14 bits differ
+   * - chgtol 1e-13, steps of at most 40 ns
+     - 36,728
+     - same bits; 0.76 mV
+   * - chgtol 1e-13, reltol 5e-3
+     - 27,652
+     - same bits; 1.1 mV
+   * - Merged, 40 ns: reltol 5e-3 with chgtol 1e-13, 2e-3 with 3e-13, 3e-3
+       with 2e-13
+     - 25,175; 24,684; 24,301
+     - same bits; 4.1, 3.9 and 4.3 mV in y1
+   * - Merged first-integrator extraction, chgtol 1e-13
+     - 39,362
+     - same bits; 0.33 mV
+   * - Merged, reltol 3e-3, chgtol 1e-13, abstol 1e-10, vntol 1e-5, 40 ns
+       (committed)
+     - 29,934
+     - same bits; 0.55 mV in y1, 0.69 mV in y2
+
+The truncation-error tolerance trtol and device bypass changed nothing: the
+steps are set by the charge tolerance at the phase edges: of the 260 time
+points of cycle 40, most fall within 20 ns after the two clock edges, and
+the rest are 10 ns steps. Magic's extraction of
+the first integrator wrote every finger as its own device, 256 in all; with
+``ext2spice merge conservative`` the parallel fingers of equal size are one
+device with M, 158 in all, and the matrix load took 12% less time for each
+iteration in the same batch. The merged extraction settled in 132.26 ns at
+ss_cold and 149.23 ns at ss_hot (``signoff sim signoff/integrator1.toml
+settling``), against 132.3 ns and 149.3 ns before.
+
+The committed tolerances are used by the modulator, test-mode, start-up and
+power benches. The settling bench keeps reltol 1e-4 and its 0.5 ns steps,
+and the stress bench its default tolerances and 10 ps steps at the edges,
+since both read fast peaks and small errors.
+
+The characterisation's integrator bench does not take them. With the same
+tolerances, its 28 steps took half the Newton iterations (31,905 against
+63,230), but the fitted x^2 term of each bit moved by about 1e-3, and the
+model's peak SNDR at tt fell from 69.69 dB with the fits of a reltol 5e-4 run
+to 68.69 dB. At reltol 2e-3 with the other tolerances at their defaults, the
+merged extraction's fits lay within 5e-5 of that run's, and the peak was
+69.70 dB. A schedule of 14 steps, each condition once, was also tried: the
+whole characterisation took 95 CPU s with other runs on the machine, but the
+second step of each pair then starts from a state set by its own condition,
+so the hold term and the linear terms of each bit could not be told apart.
+hold1 read 0.9992 (0.99979 on 28 steps, both at reltol 5e-4), the linear
+terms of the two bits differed by 4.6e-4, and the peak SNDR at tt fell to
+67.05 dB. The bench keeps its 28 steps and its tolerances, and
+characterisation_time stays open.
+
+4.2 Run before the model
+------------------------
 
 The run described below is the one before the model was added.
 
@@ -518,7 +607,8 @@ Three short benches serve.
        slew, time constant, clamp levels
    * - benches/comparator_offset.sp
      - Comparator with its clock, on a staircase of 2 mV steps from -12 mV to
-       +12 mV and back
+       +12 mV, with levels at 16, 24, 32, 48 and 64 mV of each sign outside
+       it, up and back
      - offset and hysteresis
    * - benches/opamp_noise.sp
      - ota1 in its integrating network (.noise and .ac), and one Cs1 unit

@@ -223,15 +223,20 @@ def integrators(header, netlist, folder, period=PERIOD):
 # Comparator
 # ------------------------------------------------------------------------------
 
-STAIR_LIMIT = 12e-3
+# 2 mV steps within +/-12 mV, where nominal offsets lie, and wider steps out to
+# +/-64 mV, so that a mismatch sample with a large offset is still read
 STAIR_STEP = 2e-3
+STAIR_FINE = 12e-3
+STAIR_COARSE = (16e-3, 24e-3, 32e-3, 48e-3, 64e-3)
 COMPARATOR_RELEASE = 6
 
 
 def staircase():
-    """Input levels, one a cycle, up from -STAIR_LIMIT to +STAIR_LIMIT and down again."""
-    count = int(round(2 * STAIR_LIMIT / STAIR_STEP)) + 1
-    rising = -STAIR_LIMIT + STAIR_STEP * np.arange(count)
+    """Input levels, one a cycle, up from -64 mV to +64 mV and down again."""
+    count = int(round(2 * STAIR_FINE / STAIR_STEP)) + 1
+    fine = -STAIR_FINE + STAIR_STEP * np.arange(count)
+    coarse = np.array(STAIR_COARSE)
+    rising = np.concatenate([-coarse[::-1], fine, coarse])
     return np.concatenate([rising, rising[::-1]])
 
 

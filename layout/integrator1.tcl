@@ -1104,6 +1104,9 @@ flatten integrator1_flat
 load integrator1_flat
 extract all
 ext2spice lvs
+# fingers of one device, alike in width and length and in parallel, are
+# written as one device with M, so each transient evaluates it once
+ext2spice merge conservative
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -o integrator1.extracted.spice

@@ -185,6 +185,24 @@ def test_thresholds_read_offset_and_hysteresis(offset, width):
     assert found["hysteresis_v"] == pytest.approx(width, abs=c.STAIR_STEP + 1e-9)
 
 
+@pytest.mark.parametrize("offset", [14e-3, -14e-3, 40e-3, -40e-3])
+def test_thresholds_read_a_large_offset_on_the_coarse_steps(offset):
+    levels = c.staircase()
+    found = c.thresholds(levels, decisions(levels, offset, 0.0))
+    # the coarse steps are at most 16 mV apart, and the sign must follow
+    assert found["offset_v"] == pytest.approx(-offset, abs=8e-3 + 1e-9)
+    assert np.sign(found["offset_v"]) == -np.sign(offset)
+
+
+def test_staircase_rises_and_falls_symmetrically():
+    levels = c.staircase()
+    turn = int(np.argmax(levels))
+    assert np.all(np.diff(levels[:turn + 1]) > 0) and np.all(np.diff(levels[turn + 1:]) < 0)
+    assert np.array_equal(levels[turn + 1:], levels[:turn + 1][::-1])
+    assert levels[0] == pytest.approx(-0.064) and levels[turn] == pytest.approx(0.064)
+    assert np.allclose(levels[:turn + 1], -levels[:turn + 1][::-1])
+
+
 def test_thresholds_refuse_no_switch_or_chatter():
     levels = c.staircase()
     with pytest.raises(MeasurementError):
