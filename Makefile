@@ -64,7 +64,7 @@ STRESS := build/stress/edges.inc build/stress/save.inc
 
 stress: $(STRESS)
 
-build/stress/edges.inc: iwami_sigma/edges.py
+build/stress/edges.inc: iwami_sigma/edges.py iwami_sigma/__init__.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m iwami_sigma.edges > $@
 

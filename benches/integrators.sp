@@ -62,7 +62,12 @@ CVB   VB 0 200f
 RBS   BS BSL 100
 CBS   BSL 0 2p
 
-.options reltol=2e-3 klu
+* A current tolerance of 100 pA (the default is 1 pA) and a voltage tolerance
+* of 10 uV take 54% of the Newton iterations. At tt the fitted charges lay
+* within 5e-5 of a run at reltol 5e-4 with the default tolerances, and the
+* model's peak SNDR within 0.01 dB. A looser charge tolerance moved the
+* fitted x^2 terms by 1e-3 (design notes 4.1), so it keeps its default.
+.options reltol=2e-3 abstol=1e-10 vntol=1e-5 klu
 
 .control
 save v(y1p) v(y1n) v(y2p) v(y2n)

@@ -2,8 +2,9 @@
 
 .include benches/whole_circuit.inc
 
-* the clock stops low in cycle 80, so cycles 84 to 88 give the static part
-.param clock_stop = {80.75*period}
+* converting from cycle 32 to 64, 16 cycles after RST_N rises; the clock
+* stops low in cycle 64, so cycles 68 to 72 give the static part
+.param clock_stop = {64.75*period}
 
 BINP  INPS  0 V = v(SUP)*(0.5 + 0.25/vdd)
 BINN  INNS  0 V = v(SUP)*(0.5 - 0.25/vdd)
@@ -21,14 +22,14 @@ VTEST TEST  0 0
 
 .control
 save v(sup) i(vsup) v(refps) i(brefp) v(refns) i(brefn) v(vcms) i(bvcm) v(ibias)
-tran 10n 34.375u 0 40n
+tran 10n 28.125u 0 40n
 let psup = -v(sup)*i(vsup)
 let pref = -v(refps)*i(brefp) - v(refns)*i(brefn) - v(vcms)*i(bvcm)
 let pbias = 10u*v(ibias)
-meas tran supply_w    avg psup  from=18.75u to=31.25u
-meas tran static_w    avg psup  from=32.8125u to=34.375u
-meas tran reference_w avg pref  from=18.75u to=31.25u
-meas tran bias_w      avg pbias from=18.75u to=31.25u
+meas tran supply_w    avg psup  from=12.5u to=25u
+meas tran static_w    avg psup  from=26.5625u to=28.125u
+meas tran reference_w avg pref  from=12.5u to=25u
+meas tran bias_w      avg pbias from=12.5u to=25u
 let supply_uw = supply_w*1e6
 let static_uw = static_w*1e6
 let switching_uw = (supply_w - static_w)*1e6
@@ -42,10 +43,10 @@ let irefp = -i(brefp)
 let irefn = -i(brefn)
 let irefp_abs = abs(irefp)
 let irefn_abs = abs(irefn)
-meas tran irefp_avg avg irefp     from=18.75u to=31.25u
-meas tran irefn_avg avg irefn     from=18.75u to=31.25u
-meas tran irefp_pk  max irefp_abs from=18.75u to=31.25u
-meas tran irefn_pk  max irefn_abs from=18.75u to=31.25u
+meas tran irefp_avg avg irefp     from=12.5u to=25u
+meas tran irefn_avg avg irefn     from=12.5u to=25u
+meas tran irefp_pk  max irefp_abs from=12.5u to=25u
+meas tran irefn_pk  max irefn_abs from=12.5u to=25u
 let vrefp_avg_ua  = irefp_avg*1e6
 let vrefn_avg_ua  = irefn_avg*1e6
 let vrefp_peak_ua = irefp_pk*1e6

@@ -19,10 +19,10 @@ RTEST TESTS TEST 50
 
 .control
 save v(bs) v(done) v(fail) v(vdd)
-tran 10n 125u 0 40n
-meas tran done_end find v(done) at=124.9u
-meas tran fail_end find v(fail) at=124.9u
-meas tran vdd_end  find v(vdd)  at=124.9u
+tran 10n 118.75u 0 40n
+meas tran done_end find v(done) at=118.65u
+meas tran fail_end find v(fail) at=118.65u
+meas tran vdd_end  find v(vdd)  at=118.65u
 let test_pass = (done_end gt vdd_end/2) and (fail_end lt vdd_end/2)
 print test_pass
 let bs = v(bs)

@@ -8,7 +8,10 @@
 
 .param period  = 390.625n
 .param ramp    = 2u
-.param release = {32.25*period}
+* RST_N rises in cycle 16: the supply ramp ends in cycle 5 and the op-amp
+* output common modes settle within 5 cycles of it at every corner (start-up
+* bench), so the release comes about 5 cycles after the latest start-up seen
+.param release = {16.25*period}
 .param clock_stop = 1
 .param reset_pulse_1 = 1
 .param reset_pulse_2 = 2

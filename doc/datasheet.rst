@@ -576,8 +576,9 @@ the next rising edge of CLK.
        17.7 ns at ss_cold_passive_low in the crossings run
 
 Every whole-circuit bench ramps the supply over 2 us with CLK running and
-RST_N low, releases RST_N a quarter period into cycle 32, and counts from
-cycle 48.
+RST_N low, releases RST_N a quarter period into cycle 16, and counts from
+cycle 32. The op-amp output common modes settle within 5 cycles of the end
+of the ramp (start-up bench), which ends in cycle 5.
 
 6. Test mode
 ============
@@ -614,8 +615,8 @@ follows from there.
 
 FAIL rises if either count is more than 4 from 88 or 40, and is valid once
 DONE is high. The ideal loop gives both counts within 2 from any starting
-state. With TEST high from power-up and RST_N released in cycle 32, the test
-ends within 320 cycles. In the CI run the testmode bench, with the whole
+state. With TEST high from power-up and RST_N released in cycle 16, the test
+ends within 304 cycles. In the CI run the testmode bench, with the whole
 modulator on transistors and the sequencer in the loop, reported a pass at
 every corner.
 
@@ -664,8 +665,8 @@ CI run of the present design y1 rested at 1.47 FS to 1.61 FS and y2 at
 holds its outputs at those levels.
 
 An overloaded loop is reset by RST_N, which clears both integrators and the
-comparator latch. The stress bench takes RST_N low for one cycle in cycle 44,
-with the input at -1 FS and the integrators clamped, and again in cycle 67
+comparator latch. The stress bench takes RST_N low for one cycle in cycle 28,
+with the input at -1 FS and the integrators clamped, and again in cycle 51
 after test mode, and scans the device voltages through both pulses. The
 benches count from 16 cycles after RST_N rises. The loop states after those
 pulses, and the cycles that the loop needs to recover without a reset once

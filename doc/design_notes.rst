@@ -123,7 +123,7 @@ Each failure met during design is listed with its cause and fix.
   after the release went from 193 ns to 142 ns at ss_cold in the old settling
   bench, with no other change. The output common mode also needs about seven
   cycles after the supply ramp to settle, so the settling bench now releases
-  RST_N in cycle 12, as the modulator benches do in cycle 32.
+  RST_N in cycle 12, as the whole-circuit benches now do in cycle 16.
 - ota2's worst input offset over ten mismatch samples at tt was 5.2 mV
   (opamp_op bench), above the 5 mV of its own row. Doubling its load devices
   gave 5.05 mV, so the loads were not the cause. The start-up bleed of one
@@ -390,6 +390,16 @@ iteration in the same batch. The merged extraction settled in 132.26 ns at
 ss_cold and 149.23 ns at ss_hot (``signoff sim signoff/integrator1.toml
 settling``), against 132.3 ns and 149.3 ns before.
 
+RST_N is now released in cycle 16, not 32, in every whole-circuit bench,
+and counting starts in cycle 32, so a DC run is 288 cycles, a test-mode run
+304, the stress run 56 and the power run 72. The supply ramp ends in cycle 5,
+and the start-up bench has read at most 5 cycles from there to settled
+output common modes at every corner, so the release comes about 5 cycles after
+the latest start-up seen. The start-up row allows 32 cycles: a design whose
+start-up grew past 11 cycles would meet that row and still be released
+before it settled, so the modulator bench's y1_first_fs and y2_first_fs and
+the start-up figure are the ones to watch.
+
 The committed tolerances are used by the modulator, test-mode, start-up and
 power benches. The settling bench keeps reltol 1e-4 and its 0.5 ns steps,
 and the stress bench its default tolerances and 10 ps steps at the edges,
@@ -407,8 +417,12 @@ second step of each pair then starts from a state set by its own condition,
 so the hold term and the linear terms of each bit could not be told apart.
 hold1 read 0.9992 (0.99979 on 28 steps, both at reltol 5e-4), the linear
 terms of the two bits differed by 4.6e-4, and the peak SNDR at tt fell to
-67.05 dB. The bench keeps its 28 steps and its tolerances, and
-characterisation_time stays open.
+67.05 dB. The bench keeps its 28 steps. Of the tolerances, the current
+tolerance alone made most of the difference: abstol 1e-10 and vntol 1e-5,
+with reltol 2e-3 and the default charge tolerance, took 34,239 Newton
+iterations, the fits lay within 5e-5 of the reltol 5e-4 run's, and the peak
+was 69.70 dB. The bench now uses those, and characterisation_time stays
+open (section 7.2).
 
 4.2 Run before the model
 ------------------------
@@ -461,8 +475,8 @@ Three changes were made for speed and kept. KLU solves every whole-circuit
 transient but the stress bench, where it stopped on a time step too small
 at test entry. The settling bench's second run holds the integrating phase
 twice as long, not three times. The bench rows, corners and counted cycles
-are unchanged. RST_N is still released in cycle 32. Releasing it earlier
-would save about 5% of the whole-circuit time.
+are unchanged. RST_N was still released in cycle 32 in that run (section
+4.1 gives the earlier release).
 
 5. Corner crossings
 ===================
@@ -712,12 +726,31 @@ and ``make linearity`` records five tones.
 7.2 Characterisation time
 -------------------------
 
-The integrator bench is most of the characterisation. It took 167 s of CPU
-time at tt with two other simulations on the machine, and the whole
-characterisation with its thirteen model runs 223 s. That is above the 60 s
-that a corner may take. Coarser time steps (tran 100n, with and without
-Gear integration) were tried and were slower. The item stands in
-signoff/pending.
+The integrator bench is most of the characterisation. Alone on the machine
+of section 4 it took 196 CPU s at tt (63,230 Newton iterations, 44 cycles),
+and the whole characterisation with its thirteen model runs about 230 s.
+That is above the 60 s that a corner may take. Four attempts are recorded:
+
+1. Coarser time steps (tran 100n, with and without Gear integration) were
+   slower.
+2. The whole-circuit tolerances of section 4.1 halved the bench's Newton
+   iterations, but moved the fitted x^2 terms of each bit by about 1e-3 and
+   the model's peak SNDR at tt by 1.0 dB against a run at reltol 5e-4.
+3. A schedule of each condition once, 14 steps in place of 28, took the
+   whole characterisation to 95 CPU s with other runs on the machine, but
+   could not tell the hold term from each bit's linear terms, and the peak
+   SNDR at tt fell to 67.05 dB (section 4.1).
+
+4. abstol 1e-10 and vntol 1e-5 alone, with reltol 2e-3 and the default
+   charge tolerance, took 54% of the Newton iterations (34,239), with fits
+   within 5e-5 of the reltol 5e-4 run and the same peak SNDR. This is
+   committed, on the merged extraction.
+
+The bench keeps its 28 steps, and characterisation_time stays in
+signoff/pending. The bench takes 8.9 Newton iterations a time point,
+against 3.8 in the whole-modulator runs, and about 15 in its first 10
+cycles, before any step, as well as in its steps; the cause has not been
+found.
 
 7.3 Linearity record
 --------------------

@@ -64,8 +64,9 @@ signoff/iwami_sigma.toml.
        giving 0.031 FS of mean error and a first test count of 93.
      - medium
      - RST_N clears both integrators, the comparator latch and the sequencer.
-       Benches release RST_N at cycle 32 and count from cycle 48. The
-       sequencer waits 16 cycles before each count.
+       Benches release RST_N at cycle 16, 11 cycles after the supply ramp
+       and about 5 after the latest start-up seen at any corner (5 cycles), and
+       count from cycle 32. The sequencer waits 16 cycles before each count.
      - modulator bench prints y1_first_fs and y2_first_fs; testmode bench runs
        with TEST high from power-up (row test_mode)
    * - R5
@@ -186,8 +187,8 @@ signoff/iwami_sigma.toml.
    * - Q8
      - No RST_N pulse during overload or after it.
      - medium
-     - The stress bench pulses RST_N low in cycle 44, with the input at
-       -1 FS and the integrators clamped, and again in cycle 67.
+     - The stress bench pulses RST_N low in cycle 28, with the input at
+       -1 FS and the integrators clamped, and again in cycle 51.
      - stress bench
    * - Q9
      - At test entry a fast TH or TL edge lifts S4B and S2B above VDD through

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------------------
 
 PERIOD = 390.625e-9
-RESET_RELEASE_CYCLE = 32
-FIRST_COUNTED_CYCLE = 48
+RESET_RELEASE_CYCLE = 16
+FIRST_COUNTED_CYCLE = 32
 COUNTED_CYCLES = 256
 
 

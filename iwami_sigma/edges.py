@@ -11,7 +11,7 @@ holds the step at 10 ps within the windows without touching the circuit.
 import argparse
 import sys
 
-from . import PERIOD
+from . import PERIOD, RESET_RELEASE_CYCLE
 
 STEP = 10e-12
 
@@ -41,7 +41,7 @@ def main(argv=None):
     parser.add_argument("--before", type=float, default=2e-9)
     parser.add_argument("--after", type=float, default=5e-9)
     parser.add_argument("--power-up", type=int, default=6, help="cycles from time 0 with dense steps")
-    parser.add_argument("--from-cycle", type=int, default=32, help="cycle from which every edge gets dense steps")
+    parser.add_argument("--from-cycle", type=int, default=RESET_RELEASE_CYCLE, help="cycle from which every edge gets dense steps")
     arguments = parser.parse_args(argv)
     period = corners(arguments.before, arguments.after)
     power_up = sorted({round((cycle * PERIOD + time) * 1e15) for cycle in range(arguments.power_up) for time in period})

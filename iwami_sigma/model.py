@@ -42,7 +42,7 @@ def run(folder, name, values, binary=BINARY):
     binary, folder = Path(binary), Path(folder).resolve()
     if not binary.is_file():
         raise MeasurementError(f"{binary}: no compiled model (build it with make model)")
-    cycles = int(values.get("cycles", 304))
+    cycles = int(values.get("cycles", 288))
     path = folder / f"{name}.bits"
     path.unlink(missing_ok=True)
     done = subprocess.run([str(binary), *plusargs(values), f"+out={path}"], cwd=folder,

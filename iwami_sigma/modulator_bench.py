@@ -13,7 +13,7 @@ from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, RESET_RELEASE_CYCLE, 
 from .bitstream import bits, density, ideal_loop, mean_fs
 from .deck import check_single_definitions, defined_cells, drop_cells, expand, link_cosim, run
 from .spectrum import bitstream_sndr, peak
-from .testmode import LENGTH, WINDOWS
+from .testmode import CYCLES as TEST_CYCLES, LENGTH, WINDOWS
 from .waveform import read_table, sample
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,7 +74,7 @@ def deck(header, netlist, vin_fs, folder):
 
 
 def figures(table, vin_fs, vdd):
-    """Mean error, density and the integrator states of a 304-cycle run."""
+    """Mean error, density and the integrator states of a whole-modulator run."""
     counted = bits(table, FIRST_COUNTED_CYCLE, COUNTED_CYCLES, vdd)
     # states are read late in the sampling phase, where both integrators hold
     held = (np.arange(FIRST_COUNTED_CYCLE, CYCLES) + 0.45) * PERIOD
@@ -117,7 +117,7 @@ def sweep(folder, settings):
 
 def test_counts(folder, settings):
     """Ones of the model in the sequencer's two counted windows."""
-    stream = model.run(folder, "model_test", dict(settings, cycles=320, release=RESET_RELEASE_CYCLE, test=1))
+    stream = model.run(folder, "model_test", dict(settings, cycles=TEST_CYCLES, release=RESET_RELEASE_CYCLE, test=1))
     return {f"model_{name}": int(stream[first:first + LENGTH].sum()) for name, first in WINDOWS.items()}
 
 

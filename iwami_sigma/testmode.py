@@ -11,8 +11,10 @@ from . import MeasurementError
 from .bitstream import bits
 from .waveform import read_table
 
-WINDOWS = {"count_high": 48, "count_low": 192}
+WINDOWS = {"count_high": 32, "count_low": 176}
 LENGTH = 128
+# RST_N rises in cycle 16, and the sequencer settles 16 cycles before each count
+CYCLES = WINDOWS["count_low"] + LENGTH
 
 
 def main(argv=None):

@@ -13,8 +13,8 @@ module model_bench;
     // Run settings
     // ------------------------------------------------------------------------------
 
-    integer cycles       = 304;
-    integer release_at   = 32;
+    integer cycles       = 288;
+    integer release_at   = 16;
     integer test_mode    = 0;
     real    dc           = 0.0;
     real    amplitude    = 0.0;

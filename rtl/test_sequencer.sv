@@ -42,7 +42,7 @@ module test_sequencer #(
     // Falling edge, so TLVL is steady through the next sampling phase
     always_ff @(negedge clk or negedge rst_n) begin
         // Reset starts the first settling count, so the test of 2 x (16 + 128)
-        // cycles ends within 320 cycles of power-up with RST_N released at 32.
+        // cycles ends within 304 cycles of power-up with RST_N released at 16.
         if (!rst_n) begin
             state <= SETTLE_HIGH;
             cycle <= '0;

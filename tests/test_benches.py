@@ -12,9 +12,9 @@ from test_bitstream import square_table
 
 
 def test_testmode_counts_each_window(tmp_path, table_writer, capsys):
-    pattern = [1] * 320
-    pattern[48:176] = [1, 1, 0, 1] * 32 + [0] * 0
-    pattern[192:320] = [1, 0, 0, 0] * 32
+    pattern = [1] * 304
+    pattern[32:160] = [1, 1, 0, 1] * 32
+    pattern[176:304] = [1, 0, 0, 0] * 32
     table_writer(tmp_path / "testmode.txt", square_table(pattern))
     assert testmode.main(["--dir", str(tmp_path), "--vdd", "1.8"]) == 0
     printed = capsys.readouterr().out
@@ -59,7 +59,7 @@ def test_cpu_time_from_log():
 def test_speed_finds_runs_by_corner(tmp_path, capsys):
     from iwami_sigma.speed import main as speed
 
-    for folder, seconds in (("tt_vin_fs_0.5", 304.0), ("ss_cold_vin_fs_0.5", 608.0)):
+    for folder, seconds in (("tt_vin_fs_0.5", 288.0), ("ss_cold_vin_fs_0.5", 576.0)):
         (tmp_path / folder).mkdir()
         (tmp_path / folder / "modulator.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
     assert speed([str(tmp_path), "tt"]) == 0

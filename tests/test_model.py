@@ -11,21 +11,21 @@ from iwami_sigma.spectrum import bitstream_sndr
 
 
 def test_ideal_settings_follow_the_difference_equations(tmp_path):
-    # the model releases in cycle 32 and the ideal loop starts there
+    # the model releases in cycle 16 and the ideal loop starts there
     for dc in (0.5, -0.3):
-        stream = model.run(tmp_path, "ideal", {"cycles": 304, "dc": dc, "reset_bit": 1})
-        expected, _, _ = ideal_loop(dc, 304 - 32)
-        assert np.array_equal(stream[32:], expected)
+        stream = model.run(tmp_path, "ideal", {"cycles": 288, "dc": dc, "reset_bit": 1})
+        expected, _, _ = ideal_loop(dc, 288 - 16)
+        assert np.array_equal(stream[16:], expected)
 
 
 def test_test_mode_counts_88_and_40(tmp_path):
-    stream = model.run(tmp_path, "test", {"cycles": 320, "test": 1, "reset_bit": 1})
-    assert (stream[48:176].sum(), stream[192:320].sum()) == (88, 40)
+    stream = model.run(tmp_path, "test", {"cycles": 304, "test": 1, "reset_bit": 1})
+    assert (stream[32:160].sum(), stream[176:304].sum()) == (88, 40)
 
 
 def test_cleared_comparator_starts_from_a_low_bit(tmp_path):
     stream = model.run(tmp_path, "low", {"cycles": 40, "dc": 0.5})
-    assert stream[32] == 0 and stream[33] == 1
+    assert stream[16] == 0 and stream[17] == 1
 
 
 def test_input_gain_and_sign(tmp_path):
