@@ -7,9 +7,11 @@
 * through 1 TH on cmgate stands in for the refresh charge, which sets the output
 * common mode to VCM in operation. The open-loop gain is taken at 10 Hz, with the
 * loop broken at the op-amp gates and driven through 1 uF. With the DC loop
-* closed, the gates sit one input offset apart.
+* closed, the gates sit one input offset apart. vpk shifts the two DC
+* feedback sources apart, which holds the outputs vpk apart about VCM, where
+* the output clamp of the integrator conducts.
 
-.subckt fixture_ota1 cint=2p csample=0.5p cload=50f
+.subckt fixture_ota1 cint=2p csample=0.5p cload=50f vpk=0
 * Supply, bias and static clocks
 VSUP  sup     0       {vdd}
 RSUP  sup     supply  1
@@ -34,10 +36,11 @@ CSP   sump    0       {csample}
 CSN   sumn    0       {csample}
 CLP   OUTP    0       {cload}
 CLN   OUTN    0       {cload}
+XCLAMP OUTP   OUTN    0       output_clamp
 
 * DC feedback and loop break
-VSHP  OUTP    dcn     {vdd/2 - 0.6}
-VSHN  OUTN    dcp     {vdd/2 - 0.6}
+VSHP  OUTP    dcn     {vdd/2 - 0.6 + vpk/2}
+VSHN  OUTN    dcp     {vdd/2 - 0.6 - vpk/2}
 LDCP  dcp     sump    1T
 LDCN  dcn     sumn    1T
 LBKP  sump    gatep   1T
@@ -53,7 +56,7 @@ LCM   servo   xdut.cmgate 1T
 .ends fixture_ota1
 
 * Same fixture with the second integrator's network
-.subckt fixture_ota2 cint=0.5p csample=0.375p cload=60f
+.subckt fixture_ota2 cint=0.5p csample=0.375p cload=60f vpk=0
 * Supply, bias and static clocks
 VSUP  sup     0       {vdd}
 RSUP  sup     supply  1
@@ -78,10 +81,11 @@ CSP   sump    0       {csample}
 CSN   sumn    0       {csample}
 CLP   OUTP    0       {cload}
 CLN   OUTN    0       {cload}
+XCLAMP OUTP   OUTN    0       output_clamp
 
 * DC feedback and loop break
-VSHP  OUTP    dcn     {vdd/2 - 0.6}
-VSHN  OUTN    dcp     {vdd/2 - 0.6}
+VSHP  OUTP    dcn     {vdd/2 - 0.6 + vpk/2}
+VSHN  OUTN    dcp     {vdd/2 - 0.6 - vpk/2}
 LDCP  dcp     sump    1T
 LDCN  dcn     sumn    1T
 LBKP  sump    gatep   1T

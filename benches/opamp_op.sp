@@ -12,7 +12,12 @@ Iwami-Sigma op-amp operating point
 X1 fixture_ota1
 X2 fixture_ota2
 
-.nodeset v(x1.ib)={vdd-0.9} v(x2.ib)={vdd-0.9}
+* outputs held at the peak swing of a 0.8 FS tone, 0.84 FS on y1 and 0.9 FS
+* on y2, where the output clamps conduct most in normal operation
+X3 fixture_ota1 vpk=0.84
+X4 fixture_ota2 vpk=0.9
+
+.nodeset v(x1.ib)={vdd-0.9} v(x2.ib)={vdd-0.9} v(x3.ib)={vdd-0.9} v(x4.ib)={vdd-0.9}
 
 * The refresh capacitors' switch nodes made the matrix singular at ff,
 * 1.95 V and -40 C, so every node gets 1 Tohm to ground
@@ -82,6 +87,24 @@ foreach opamp 1 2
   if valid > 0
     echo "ota$opamp"
     echo "a0_db = $&a0_db"
+  end
+end
+
+* Open-loop gain at the peak swing, read only where the outputs hold it
+foreach opamp 3 4
+  let gain = (v(x{$opamp}.outp) - v(x{$opamp}.outn))/(v(x{$opamp}.gatep) - v(x{$opamp}.gaten))
+  let a0_swing_db = db(gain)
+  let swing = op1.v(x{$opamp}.outp) - op1.v(x{$opamp}.outn)
+  let outcm = (op1.v(x{$opamp}.outp) + op1.v(x{$opamp}.outn))/2 - op1.v(x{$opamp}.vcm)
+  if $opamp = 3
+    let wanted = 0.84
+  else
+    let wanted = 0.9
+  end
+  if abs(swing - wanted) < 0.01 & abs(outcm) < 0.01
+    let side = $opamp - 2
+    echo "ota$&side at $&wanted V"
+    echo "a0_swing_db = $&a0_swing_db"
   end
 end
 .endc

@@ -317,6 +317,25 @@ measured it. All figures come from the schematic.
    lowered the largest step 0.9%. The ss_cold steps overshoot about 16%, so
    that figure is sensitive to where the tail enters the 0.1% band.
 
+3.4 opamp_gain_swing (opamp_op bench, ss_cold and ff_hot)
+---------------------------------------------------------
+
+The op-amp fixture now carries the integrator's output clamp, and a second
+pair of fixtures holds the outputs at the peak swing of a 0.8 FS tone in the
+ideal loop (0.84 FS on y1, 0.9 FS on y2). The row asks for the same 60 dB of
+open-loop gain there as at the operating point.
+
+1. First run (``signoff sim signoff/iwami_sigma.toml opamp_op --corner
+   ss_cold,ff_hot --samples 0``, schematics): at ss_cold 64.16 dB for ota1
+   and 62.75 dB for ota2, at ff_hot 63.50 dB for ota1 and 58.17 dB for ota2.
+   With the clamp removed from the fixture, ota2 gave 63.98 dB at ff_hot, so
+   the clamp's conductance at 0.9 V, 0.45 V across each diode-connected
+   device at the fast hot corner, costs ota2 about 6 dB. No design change
+   has been tried yet. Three series devices on y2, or longer devices, would
+   lower that conductance and raise the y2 clamp level (1.39 FS to 1.51 FS
+   now), which the stress bench and the overload figures would have to
+   confirm.
+
 4. Simulation speed
 ===================
 

@@ -221,6 +221,8 @@ signoff/iwami_sigma.toml.
      - The modulator bench prints the ideal loop's peaks beside the measured
        ones, and one run at +0.8 FS is recorded in the design notes. Each
        corner's clamp levels are characterised on transistors and limit the
-       model's outputs. The clamp's effect on the gain at the peak swing is
-       not a row yet.
-     - modulator bench; clamp row listed in signoff/pending
+       model's outputs. Row opamp_gain_swing judges each op-amp's gain with
+       its clamp at the peak swing at ss_cold and ff_hot; it is not met at
+       ff_hot (design notes 3.4).
+     - modulator bench; opamp_op bench (row opamp_gain_swing, in
+       signoff/pending)
