@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl model logic flow stress layout test pytest speed crossings linearity plots clean
+.PHONY: all rtl model logic flow stress layout test pytest speed crossings linearity reference plots clean
 
 # Typical-corner modulator bench
 all: rtl model layout stress
@@ -109,6 +109,14 @@ LINEARITY_SETTINGS ?= build/signoff/iwami_sigma/spec/modulator/tt/model_settings
 
 linearity: model
 	$(PYTHON) -m iwami_sigma.linearity --settings $(LINEARITY_SETTINGS)
+
+# Mean error and reference ripple at 10 ohm and at 100 ohm with 100 pF on each
+# reference, from the schematic and extractions of a sign-off run folder
+# (recorded, not a gate)
+REFERENCE_RUN ?= build/signoff/iwami_sigma/spec/modulator/tt_vin_fs_0.5
+
+reference: rtl
+	$(PYTHON) -m iwami_sigma.reference --run $(REFERENCE_RUN) --out build/reference
 
 # Datasheet curves from the last sign-off run (recorded, not a gate)
 PLOT_RUNS ?= build/signoff

@@ -705,10 +705,17 @@ VREFN and the reference and bias shares of the power, but those figures are
 not recorded in the CI run's table or the design notes, so none is given
 here. The total power of 185.3 uW at tt includes them.
 
-The reference source impedance that the modulator tolerates, and the
-decoupling that it needs, are not characterised. Every run so far used the
-10 ohm sources above, and the run at a higher reference impedance is an open
-item.
+Besides the benches' 10 ohm sources, the references have been run from
+100 ohm sources with 100 pF from each of VREFP and VREFN to ground (``make
+reference``, schematic with the extracted first integrator and switches, tt,
+1.8 V and 27 C). Over 256 counted cycles the bitstream mean error was
+0.0078 FS (one count) at +0.5 FS and 0 at -0.5 FS, against 0 at both inputs
+with the 10 ohm sources and a limit of 0.03 FS. The largest deviation of
+VREFP - VREFN from its mean, a droop about 8 ns after CLK falls, was 9.2 mV
+with 100 ohm and 100 pF and 15.3 mV with 10 ohm and no capacitor. A source
+of up to 100 ohm with 100 pF of decoupling on each reference is therefore
+allowed. Higher source impedances, less decoupling and the other corners
+have not been run.
 
 9. Layout
 =========
@@ -767,10 +774,9 @@ list (signoff/pending).
    * - Gate-node excursion beyond a rail (0.03 V)
      - 0.097 V at ff_hot, the select output S4B when RST rises, and S4B
        and S2B when TH or TL switches at test entry
-   * - Clamp gain at the normal peak swing
-     - Not yet a judged row at ff_hot and ss_cold
-   * - Reference source impedance
-     - The run at a higher reference impedance is not made
+   * - Op-amp gain with its clamp at the peak swing (60 dB)
+     - 58.17 dB for ota2 at 0.9 V and ff_hot (63.98 dB without the clamp);
+       three other clamps tried, design notes 3.4
    * - Characterisation time of one corner (60 s)
      - 223 CPU seconds at tt
    * - CI time

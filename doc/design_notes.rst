@@ -330,11 +330,29 @@ open-loop gain there as at the operating point.
    and 62.75 dB for ota2, at ff_hot 63.50 dB for ota1 and 58.17 dB for ota2.
    With the clamp removed from the fixture, ota2 gave 63.98 dB at ff_hot, so
    the clamp's conductance at 0.9 V, 0.45 V across each diode-connected
-   device at the fast hot corner, costs ota2 about 6 dB. No design change
-   has been tried yet. Three series devices on y2, or longer devices, would
-   lower that conductance and raise the y2 clamp level (1.39 FS to 1.51 FS
-   now), which the stress bench and the overload figures would have to
-   confirm.
+   device at the fast hot corner, costs ota2 about 6 dB.
+
+Three clamps for y2 alone were then tried in scratch copies of the ff_hot
+deck of that run (ota2 fixture at 0.9 V), and each clamp alone was swept in
+DC at ff_hot and ss_cold. None is committed.
+
+2. Longer devices: L = 2 gave 59.02 dB and L = 3 59.99 dB at ff_hot.
+3. Three diode-connected nfet_01v8 in series each way, in place of two:
+   63.81 dB. With three devices in place of two, the voltage at any clamp
+   current is half as high again (not swept), which puts the knee at
+   ss_cold near 2.1 V, above the differential swing that ota2's outputs can
+   reach at 1.6 V, so y2 would again rest on the rails in overload, which
+   is what the clamp is for (section 2.5).
+4. Two thick-oxide nfet_g5v0d10v5 (W = 5, L = 1) each way: 63.54 dB at
+   ff_hot, but at ss_cold the clamp reaches 1 uA only at 2.14 V (the present
+   clamp at 1.41 V), so it would not clamp in the supply range there.
+
+A diode clamp's knee moves with the threshold voltage from ss_cold to ff_hot
+by more than the gap between the 0.9 V peak and the 1.4 V to 1.5 V where
+y2 is held now, and at ff_hot the present clamp's conductance at 0.9 V sets a ceiling
+of gm/gc = 64.4 dB on ota2's gain whatever its output resistance. Meeting
+60 dB with the present clamp needs about 68 dB of gain from ota2 alone (64.0
+dB now), or more transconductance. The row stays in signoff/pending.
 
 4. Simulation speed
 ===================
@@ -603,6 +621,78 @@ counted cycle), so the peaks differ in trajectory as well as in circuit
 error. At 1.14 V of differential output the y2 clamp carries about 0.3 uA at
 ff_hot, and the mean error equals the ideal loop's, so no clipping was seen
 in this run. A tone at 0.8 FS has not been run on transistors.
+
+6.1 Reference source impedance
+------------------------------
+
+The reference charge drawn in each cycle depends on the bit and on the input,
+so the impedance of the reference sources turns into a signal-dependent gain
+error. The whole-modulator deck of the modulator bench was run with the source
+resistors RREFP and RREFN at the benches' 10 ohm without decoupling, and at
+100 ohm with 100 pF from each of VREFP and VREFN to ground, at -0.5 FS and
++0.5 FS. The runs were made with ``python3 -m iwami_sigma.reference --run RUN
+--out OUT`` (the command that ``make reference`` runs, two cases at a time),
+where RUN was the tt_vin_fs_0.5 folder of a modulator sign-off run at tt,
+1.8 V and 27 C. The netlist was that folder's cells.spice, which is the
+schematic with the extracted layouts of integrator1 and bootstrap_switch in
+place of their schematics. Supplies, clock and reset come from
+benches/whole_circuit.inc, so each run covers 288 cycles with RST_N released
+in cycle 16, and every figure is taken over the 256 counted cycles from
+cycle 32.
+
+The four runs gave the figures below. The ripple is the largest deviation of
+VREFP - VREFN from its time mean over the counted cycles, and the CPU time is
+the ngspice analysis time on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Decoupling
+     - Input
+     - Mean error
+     - Ones density
+     - Mean VREFP - VREFN
+     - Ripple
+     - CPU time
+   * - 10 ohm
+     - none
+     - +0.5 FS
+     - 0
+     - 0.7500
+     - 0.99997 V
+     - 12.7 mV
+     - 631 s
+   * - 10 ohm
+     - none
+     - -0.5 FS
+     - 0
+     - 0.2500
+     - 0.99997 V
+     - 15.3 mV
+     - 622 s
+   * - 100 ohm
+     - 100 pF
+     - +0.5 FS
+     - 0.0078 FS
+     - 0.7461
+     - 0.99974 V
+     - 8.9 mV
+     - 720 s
+   * - 100 ohm
+     - 100 pF
+     - -0.5 FS
+     - 0
+     - 0.2500
+     - 0.99974 V
+     - 9.2 mV
+     - 693 s
+
+At 100 ohm and +0.5 FS the count was 191 ones instead of 192, which is one
+counting step of 0.0078 FS. In the same tables, the largest deviation is in
+every run a droop about 8 ns after CLK falls. Read at 0.45 and 0.95 of each
+period, VREFP - VREFN was within 0.21 mV of 1.0 V with the 10 ohm sources and
+within 5 uV with 100 ohm and 100 pF.
 
 7. Real-number model and its characterisation
 =============================================

@@ -173,9 +173,10 @@ signoff/iwami_sigma.toml.
      - The reference impedance that the modulator tolerates is not known.
      - medium
      - The power bench prints the average and peak current of VREFP and
-       VREFN.
-     - power bench; the run at a higher reference impedance is not made yet
-       and is listed in signoff/pending
+       VREFN, and one run at 100 ohm with 100 pF on each reference sets the
+       datasheet's reference requirement.
+     - power bench; the recorded run at 100 ohm with 100 pF (make reference,
+       design notes 6.1)
    * - Q7
      - The op-amps' gain rests on a small difference of two conductances, and
        mismatch was never simulated.

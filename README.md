@@ -119,8 +119,9 @@ time per whole-circuit cycle at tt and ss_cold, `make crossings` runs each
 block's shortest bench at the corner crossings of
 signoff/crossings/crossings.toml, `make linearity` runs the model at 32
 amplitudes and five tone frequencies with the settings of the last
-typical-corner sign-off run, and `make plots` draws the datasheet's curves
-from a sign-off run. None of them gates CI. `make logic` and `make flow` run
+typical-corner sign-off run, `make reference` runs the whole modulator at tt
+with 10 ohm and with 100 ohm and 100 pF on each reference, and `make plots`
+draws the datasheet's curves from a sign-off run. None of them gates CI. `make logic` and `make flow` run
 the sequencer's bench and flow on their own.
 .ci/run installs the Python packages that the project imports (numpy, scipy
 and pytest) and any missing Debian tools (make, Icarus Verilog, Verilator,
