@@ -230,26 +230,25 @@ blocks as schematics.
      - Limit
      - Status
    * - Largest gate-source, gate-drain or gate-bulk voltage
-     - 2.057
+     - 2.056
      - V
      - 2.0
      - Missed
    * - Largest excursion beyond a rail of a node that drives a gate in a
        fixed well
-     - 0.097
+     - 0.091
      - V
      - 0.03
      - Missed
    * - Largest forward bias of a switched well
-     - 0.291
+     - 0.289
      - V
      - 0.3
      - Met
 
-The largest drain-source voltage, 2.207 V, and the largest junction reverse
-voltage, 3.144 V (the bootstrap cascode), were recorded in the fifth stress
-run on the schematic at ff_hot (design notes, section 3.1). They have no
-limit and were not recorded in the CI run.
+The largest drain-source voltage, 2.267 V, and the largest junction reverse
+voltage, 3.013 V, were printed by the stress bench in the same CI run. They
+have no limit.
 
 4. Electrical characteristics
 =============================
@@ -285,15 +284,14 @@ The characteristics are given over the four corners below.
      - 125 C
      - Low
 
-The figures in the table below come from the clean-clone CI run of
-``signoff run signoff/iwami_sigma.toml`` (verdict SIGNOFF OPEN) that the
-README's results table gives, made with the earlier layout of the first
-integrator. The settling rows come from the first integrator's own
-configuration (signoff/integrator1.toml) on its present layout, in the
-clean-clone CI run of the present design, and the mean-error rows at
-+/-0.5 FS were met again in that run. The minimum and maximum are taken over the corners that
-the bench column names, and the typical figure is the one at tt where the run
-lists it. The source column says what was simulated:
+The figures in the table below come from the clean-clone CI run of the
+present design (``make test`` in .ci/run, verdict SIGNOFF OPEN for
+signoff/iwami_sigma.toml with only the rows of signoff/pending open) that
+the README's results table gives. The settling row of the first
+integrator's own configuration (signoff/integrator1.toml) gave 132.24 ns and
+149.23 ns in the same run. The minimum and maximum are taken over the
+corners that the bench column names, and the typical figure is the one at
+tt where the run lists it. The source column says what was simulated:
 
 - E, the drawn cells' extractions (first integrator with ota1 and its two
   sampling switches, and the second integrator's sampling switches) with the
@@ -355,24 +353,24 @@ lists it. The source column says what was simulated:
      - X
    * - First integrator settling to 0.1% of its largest steps, the steps
        after RST_N rises included
-     - 132.3
+     - 132.2
      -
-     - 149.3
+     - 150.6
      - ns
      - 160 max
      - settling, ss_cold and ss_hot
      - E
    * - Lowest summing-node and bottom-plate voltage of the first integrator
-     - 0.286
+     - 0.223
      -
-     - 0.326
+     - 0.275
      - V
      - -0.05 min
      - settling, all corners
      - E
    * - Total power from VDD, references and bias, converting 0.5 FS
      -
-     - 185.3
+     - 184.8
      -
      - uW
      - 500 max
@@ -396,9 +394,9 @@ lists it. The source column says what was simulated:
      - opamp_op, ss_cold and ff_hot
      - S
    * - Op-amp open-loop DC gain with device mismatch, ten samples
-     - 63.9
+     - 64.0
      -
-     - 67.9
+     - 66.7
      - dB
      - 60 min
      - opamp_op, tt
@@ -406,10 +404,19 @@ lists it. The source column says what was simulated:
    * - Op-amp input offset with device mismatch, ten samples
      - 0.30
      -
-     - 3.36
+     - 4.56
      - mV
      - 5 max
      - opamp_op, tt
+     - S
+   * - Op-amp open-loop DC gain with its output clamp, outputs at the peak
+       swing of a 0.8 FS tone (0.84 V on y1, 0.9 V on y2)
+     - 58.2
+     -
+     - 64.2
+     - dB
+     - 60 min
+     - opamp_op, ss_cold and ff_hot (not met, ota2 at ff_hot)
      - S
    * - Smallest Vds - Vdsat of the saturated op-amp devices
      - 0.100
@@ -436,9 +443,17 @@ lists it. The source column says what was simulated:
      - stability, all corners
      - S
 
-The mean error counts in steps of one bit in 256 cycles, 0.0078 FS. On their
-extracted layouts, ota1 gave 65.8 dB of gain at ss_cold and 66.1 dB at
-ff_hot in the drawn cells' own configurations of the same CI run.
+The mean error counts in steps of one bit in 256 cycles, 0.0078 FS. The
+op-amp fixture carries the integrator's output clamp, whose device mismatch
+adds to the input offset with mismatch (3.36 mV before the clamp was in the
+fixture). On their extracted layouts, ota1 gave 65.8 dB of gain at ss_cold
+and 66.1 dB at ff_hot in the drawn cells' own configurations of the same
+run.
+
+The bitstream mean error of every transistor run at a DC input is shown
+below.
+
+.. image:: plots/dc_error.png
 
 The first integrator's output on the settling bench's steps, and the error
 of its slowest step against the same step with its integrating phase held
@@ -466,7 +481,7 @@ first integrator extracted, the other blocks schematics). The model is run
 at 13 amplitudes from -20 dBFS to -1 dBFS with a 4.9 kHz tone, 2^17 cycles
 each, and the SNDR is read after sinc3 decimation by 16 over 20 Hz to
 20 kHz with a 4-term Blackman-Harris window. The figures below come from the
-final clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
+clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
 (section 7 of the design notes).
 
 .. list-table::
@@ -479,35 +494,39 @@ final clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
      - ff_hot
      - Limit
    * - Peak SNDR, dB
-     - 69.42
-     - 69.41
-     - 69.32
-     - 69.68
+     - 69.55
+     - 69.73
+     - 69.48
+     - 69.02
      - 68 min (74 stretch)
    * - Amplitude at the peak, dBFS
+     - -5
      - -6
-     - -6
-     - -3.5
+     - -5
      - -5
      -
    * - Worst third harmonic, dBc (at -1 dBFS)
-     - -60.7
-     - -60.2
      - -60.3
-     - -60.0
+     - -60.6
+     - -60.6
+     - -59.9
      -
    * - Model ones at +3/8 FS and -3/8 FS in test mode
+     - 89, 40
      - 89, 41
-     - 88, 41
      - 88, 41
      - 89, 40
      - 88 and 40, within 4
    * - Sample noise per sample, kT/C and ota1 (estimates), uV rms
-     - 182, 180
-     - 149, 159
+     - 182, 179
+     - 149, 158
      - 194, 188
      - 228, 208
      -
+
+The peak moves by about 0.5 dB between runs of the same design, because
+Magic writes the extraction's elements in another order in each clone and
+the fitted charges move by up to 2e-5 (design notes 7.1).
 
 The stretch row of 74 dB is not met, and it lies above the 70.5 dB that the
 ideal loop gives with this tone and sample noise. SNDR against amplitude at
@@ -618,7 +637,7 @@ DONE is high. The ideal loop gives both counts within 2 from any starting
 state. With TEST high from power-up and RST_N released in cycle 16, the test
 ends within 304 cycles. In the CI run the testmode bench, with the whole
 modulator on transistors and the sequencer in the loop, reported a pass at
-every corner.
+every corner, with counts of 87 and 41 or 42.
 
 7. Largest stable input and overload recovery
 =============================================
@@ -703,7 +722,7 @@ VCMI (about 0.6 V, decoupled on chip) for the op-amp inputs and the bottom
 plates. The power bench prints the average and peak current of VREFP and
 VREFN and the reference and bias shares of the power, but those figures are
 not recorded in the CI run's table or the design notes, so none is given
-here. The total power of 185.3 uW at tt includes them.
+here. The total power of 184.8 uW at tt includes them.
 
 Besides the benches' 10 ohm sources, the references have been run from
 100 ohm sources with 100 pF from each of VREFP and VREFN to ground (``make
@@ -764,20 +783,21 @@ list (signoff/pending).
    * - Item
      - State
    * - Stretch SNDR (74 dB)
-     - 69.3 dB to 69.7 dB on the model (section 4.1), a stretch row that
+     - 69.0 dB to 69.7 dB on the model (section 4.1), a stretch row that
        gates nothing
    * - Gate voltage of any device (2.0 V)
-     - 2.057 V at ff_hot with the extracted first integrator (2.010 V on
+     - 2.056 V at ff_hot with the extracted first integrator (2.010 V on
        the schematic), from the select gates kicked by the reset and
        test-level edges and from the recharge PMOS of the bootstrapped
        switches at turn-on with the input at full scale
    * - Gate-node excursion beyond a rail (0.03 V)
-     - 0.097 V at ff_hot, the select output S4B when RST rises, and S4B
+     - 0.091 V at ff_hot, the select output S4B when RST rises, and S4B
        and S2B when TH or TL switches at test entry
    * - Op-amp gain with its clamp at the peak swing (60 dB)
      - 58.17 dB for ota2 at 0.9 V and ff_hot (63.98 dB without the clamp);
        three other clamps tried, design notes 3.4
    * - Characterisation time of one corner (60 s)
-     - 223 CPU seconds at tt
+     - About 110 CPU seconds at tt
    * - CI time
-     - Above the cap of 200 CPU minutes (signoff/pending gives the figure)
+     - 364 CPU minutes and 122 minutes of wall time in the clean-clone run,
+       against 200 CPU minutes and 120 minutes

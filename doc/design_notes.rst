@@ -248,12 +248,18 @@ measured it. All figures come from the schematic.
    them, and each CKIN edge kicked RST 0.44 V past a rail. RST now runs
    between the VSS and VDD buses and 3.2 um from the CKIN line above the
    array (7 fF left), and its inverter is W = 1 and 2.
-7. Second run on the extraction, in the final clean-clone CI run: 2.057 V,
+7. Second run on the extraction, in the clean-clone CI run before the model: 2.057 V,
    0.291 V and 0.097 V. The worst devices are now the first integrator's
    select gates at 26.27 us, when RST rises at the second reset pulse, with
    S4B 0.097 V above VDD, and xint2.qb in the second integrator's select
    logic reaches 0.090 V past a rail before the release of RST_N. well_forward
    is met at 0.291 V.
+
+The clean-clone CI run of the present design, with RST_N released in cycle
+16 and the merged extraction of section 4.1 but no change to these
+mechanisms, gave 2.0555 V, 0.289 V and 0.0906 V. The worst device is again
+a select gate of the first integrator at the second reset pulse (20.02 us,
+cycle 51).
 
 3.2 settling on the schematic (settling bench, ss_cold), met there
 -----------------------------------------------------------------
@@ -365,7 +371,22 @@ run at tt and +0.5 FS took 177.7 CPU s, so sharing the machine doubled the
 time of each run. The characterisation took 234 to 347 s of each modulator
 run there. That run did not finish within 120 minutes, and mismatch sample 3
 stopped in its characterisation (section 2.5). Section 4.1 gives the cuts
-made since; ci_cpu_time stays open.
+made since.
+
+The clean-clone .ci/run of the present design, with those cuts, ran on four
+of the machine's eight threads (another clean-clone run shared the other
+four for its first 35 minutes, and the last 50 minutes could use all
+eight). /usr/bin/time -v gave 21,675 s of user time and 140 s of system
+time, 364 CPU minutes, and 2 h 02 min of wall time. signoff ran four
+simulations at once. The sums of the wall times of the runs of each bench
+were 186 minutes for the 17 modulator runs, 44.5 for test mode, 37.7 for
+the four settling runs, 9.3 for start-up and 2.5 for power, and the stress
+run took 49.9 minutes. The stress run started last, about 50 minutes into
+the modulator configuration, so it set the end of the run. Both the cap of
+200 CPU minutes and the 120 minutes of wall time are missed, and ci_cpu_time
+stays open. The levers left are the stress bench (KLU, which stopped at test
+entry before the extraction was merged, and its 10 ps steps at every edge),
+the integrator bench of every characterisation, and the order of the runs.
 
 4.1 Cuts in the simulation time
 -------------------------------
@@ -760,8 +781,8 @@ suppresses it in band.
 
 The table gives the figures that the modulator bench printed at each corner
 in the clean-clone CI run of the present design (first integrator extracted
-with its third layout of section 3.3, other blocks schematics). That run had
-not finished its other benches when these notes were written (section 4).
+with its third layout of section 3.3 and its fingers merged, other blocks
+schematics).
 
 .. list-table::
    :header-rows: 1
@@ -777,12 +798,12 @@ not finished its other benches when these notes were written (section 4).
      - 0.2448
      - 0.2431
    * - Cubic term c3 (mean of both bits)
-     - 0.00013
+     - 0.00014
+     - 0.00010
      - 0.00009
-     - 0.00009
-     - 0.00018
+     - 0.00020
    * - Fit residual, FS rms
-     - 0.00018
+     - 0.00017
      - 0.00015
      - 0.00015
      - 0.00021
@@ -792,25 +813,42 @@ not finished its other benches when these notes were written (section 4).
      - 1.47, 1.39
      - 1.58, 1.44
    * - y2 settling time constant, ns
-     - 18.5
-     - 56.8
+     - 18.8
+     - 57.9
      - 34.1
      - 17.7
+   * - Comparator offset and hysteresis, mV
+     - 0, 2
+     - 0, 2
+     - 0, 2
+     - -1, 0
    * - Sample noise, kT/C and ota1, uV rms
-     - 182, 180
-     - 149, 159
+     - 182, 179
+     - 149, 158
      - 194, 188
      - 228, 208
    * - Peak SNDR of the model, dB (at dBFS)
-     - 69.42 (-6)
-     - 69.41 (-6)
-     - 69.32 (-3.5)
-     - 69.68 (-5)
+     - 69.55 (-5)
+     - 69.73 (-6)
+     - 69.48 (-5)
+     - 69.02 (-5)
+   * - Worst third harmonic, dBc (at dBFS)
+     - -60.3 (-1)
+     - -60.6 (-1)
+     - -60.6 (-1)
+     - -59.9 (-1)
    * - Model test-mode counts
+     - 89, 40
      - 89, 41
      - 88, 41
-     - 88, 41
      - 89, 40
+
+The model's peak SNDR moves by about half a decibel between runs of the same
+design. Magic wrote the extraction's elements in another order in each
+clean clone, with the same devices and the same capacitance on every net,
+and the fitted charges at tt then differed by up to 2e-5, which moved the
+peak at tt from 70.06 dB in a run made an hour earlier to 69.55 dB. The
+margin of about 1 dB over the 68 dB row is of the same order.
 
 With the earlier layout of the first integrator (section 3.3, first run), a
 sign-off run made before the CI run gave a peak SNDR of 68.37 dB to 69.79 dB
@@ -853,7 +891,9 @@ That is above the 60 s that a corner may take. Four attempts are recorded:
 4. abstol 1e-10 and vntol 1e-5 alone, with reltol 2e-3 and the default
    charge tolerance, took 54% of the Newton iterations (34,239), with fits
    within 5e-5 of the reltol 5e-4 run and the same peak SNDR. This is
-   committed, on the merged extraction.
+   committed, on the merged extraction. The whole characterisation of tt
+   with its fourteen model runs then took 108.7 CPU s in ngspice and the
+   model and 1.6 s in Python, on one core that a CI run shared.
 
 The bench keeps its 28 steps, and characterisation_time stays in
 signoff/pending. The bench takes 8.9 Newton iterations a time point,
@@ -864,10 +904,10 @@ found.
 7.3 Linearity record
 --------------------
 
-``make linearity`` ran the model with the tt settings of that CI run
-at 32 amplitudes from -40 dBFS to 0 dBFS and five tones. The peak SNDR and
-the worst third harmonic of each tone are given below. The worst harmonic
-lies at 0 dBFS, where the loop overloads.
+``make linearity`` ran the model with the tt settings of the clean-clone CI
+run of section 7.1 at 32 amplitudes from -40 dBFS to 0 dBFS and five tones.
+The peak SNDR and the worst third harmonic of each tone are given below.
+The worst harmonic lies at 0 dBFS, where the loop overloads.
 
 .. list-table::
    :header-rows: 1
@@ -877,29 +917,29 @@ lies at 0 dBFS, where the loop overloads.
      - At
      - Worst HD3
    * - 1.1 kHz
-     - 70.05 dB
+     - 70.51 dB
      - -3.9 dBFS
-     - -62.2 dBc
+     - -62.1 dBc
    * - 2.3 kHz
-     - 70.17 dB
-     - -3.9 dBFS
+     - 70.12 dB
+     - -2.6 dBFS
      - -54.8 dBc
    * - 3.9 kHz
-     - 69.56 dB
+     - 69.83 dB
      - -5.2 dBFS
-     - -48.3 dBc
+     - -48.2 dBc
    * - 4.9 kHz
-     - 69.74 dB
+     - 69.66 dB
      - -5.2 dBFS
-     - -45.2 dBc
+     - -45.1 dBc
    * - 6.1 kHz
-     - 69.19 dB
+     - 69.36 dB
      - -5.2 dBFS
      - -42.2 dBc
 
 The 32-point grid and the 13-point sweep of the sign-off bench sample
-different amplitudes, so their peaks at 4.9 kHz differ (69.74 dB here,
-69.42 dB in the bench).
+different amplitudes, so their peaks at 4.9 kHz differ (69.66 dB here,
+69.55 dB in the bench).
 
 8. Sequencer bench, reset test and flow
 =======================================

@@ -31,67 +31,58 @@ drawn bootstrap_switch.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/iwami_sigma.toml`, as
-`make test` ran it in .ci/run on a clean clone of the design before the
-real-number model, the sequencer's benches and the redrawn first integrator
-were added (verdict SIGNOFF OPEN). In every whole-circuit run and in the
-settling bench, the first integrator (with ota1 and its two sampling
-switches) and the second integrator's sampling switches are their extracted
-layouts, with capacitance only. The other blocks are schematics, so signoff
-marks those rows "on the schematic". switch_ron is judged on the extracted
-switch alone. The op-amp rows (gain, headroom, mismatch, stability) judge the
-schematics of ota1 and ota2, because those benches read devices by name. The
-rows that are not met are listed with their reasons in signoff/pending, and
-the design notes give the attempts made on each.
+`make test` ran it in .ci/run on a clean clone of the present design (verdict
+SIGNOFF OPEN, with every open row listed in signoff/pending, so .ci/run
+exits 0). In every whole-circuit run and in the settling bench, the first
+integrator (with ota1 and its two sampling switches) and the second
+integrator's sampling switches are their extracted layouts, with
+capacitance only. The other blocks are schematics, so signoff marks those
+rows "on the schematic". switch_ron is judged on the extracted switch alone.
+The op-amp rows (gain, headroom, mismatch, stability) judge the schematics of
+ota1 and ota2, because those benches read devices by name. The peak SNDR
+comes from the real-number model with each corner's block figures, which the
+modulator bench characterises on the same netlists. The rows that are not
+met are listed with their reasons in signoff/pending, and the design notes
+give the attempts made on each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 |  | dB |  |  |  | not measured |
-| Peak SNDR in the 20 kHz band, stretch goal | at least 74 |  | dB |  |  |  | not measured (stretch) |
+| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 | 69.024 | dB | ff_hot | 69.024 | 69.733 | met on the schematic |
+| Peak SNDR in the 20 kHz band, stretch goal | at least 74 | 69.024 | dB | ff_hot | 69.024 | 69.733 | missed on the schematic (stretch) |
 | Bitstream mean error at DC inputs of -0.5 and +0.5 FS over 256 cycles, transistors | at most 0.03 | 0.00781 | FS | ss_hot vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
 | Bitstream mean error at DC inputs of -0.5, 0 and +0.5 FS over 256 cycles, transistors, typical corner | at most 0.03 | 0 | FS | tt vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| Bitstream mean error at +0.5 FS over 256 cycles with device mismatch, transistors | at most 0.03 | 0.00781 | FS | tt vin_fs=0.5 sample 3 | 0 | 0.00781 | met on the schematic |
-| Ones density of the model against the transistors over the same 256-cycle runs | at most 0.02 |  |  |  |  |  | not measured |
+| Bitstream mean error at +0.5 FS over 256 cycles with device mismatch, transistors | at most 0.03 | 0.00781 | FS | tt vin_fs=0.5 sample 2 | 0 | 0.00781 | met on the schematic |
+| Ones density of the model against the transistors over the same 256-cycle runs | at most 0.02 | 0.00781 |  | tt vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
 | Test mode reports pass (counts of 88 and 40 within 4), transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Sampling-switch on-resistance from 0 V to VDD, extracted once drawn | at most 600 | 137.2 | ohm | ss_cold | 137.2 | 137.2 | met |
-| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0565 | V | ff_hot | 2.0565 | 2.0565 | missed on the schematic |
-| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 186.22 | ns | ss_hot | 179.85 | 186.22 | missed on the schematic |
-| Total power from VDD, references and bias while converting | at most 500 | 185.28 | uW | tt | 185.28 | 185.28 | met on the schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0555 | V | ff_hot | 2.0555 | 2.0555 | missed on the schematic |
+| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 150.6 | ns | ss_hot | 132.15 | 150.6 | met on the schematic |
+| Total power from VDD, references and bias while converting | at most 500 | 184.79 | uW | tt | 184.79 | 184.79 | met on the schematic |
 | Differential loop phase margin of each op-amp in each clock phase with its real load | at least 60 | 67.734 | deg | ff_hot | 67.734 | 94.036 | met on the schematic |
 | Common-mode loop phase margin of each op-amp with its switched-capacitor feedback | at least 45 | 108.05 | deg | ff_hot | 108.05 | 119.92 | met on the schematic |
 | Clock cycles after the supply ramp until both op-amp output common modes stay within 50 mV of VCM | at most 32 | 5 | cycles | ss_cold | 0 | 5 | met on the schematic |
-| Failures of the self-checking sequencer bench around the model and of the reset test | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the routed sequencer at its slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and design-rule violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Failures of the self-checking sequencer bench around the model and of the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack of the routed sequencer at its slow and fast corners with a 5% derate | at least 0 | 0.2126 | ns | tt | 0.2126 | 0.2126 | met |
+| Routing, antenna and design-rule violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Open-loop DC gain of each op-amp at its operating point (R3) | at least 60 | 64.541 | dB | ss_cold | 64.541 | 66.063 | met on the schematic |
 | Smallest Vds - Vdsat of the saturated op-amp devices (R3) | at least 0.05 | 0.099941 | V | ss_cold | 0.099941 | 0.34926 | met on the schematic |
-| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.28594 | V | ss_hot | 0.28594 | 0.32578 | met on the schematic |
-| Largest forward bias of a switched well against any terminal (R2) | at most 0.3 | 0.2913 | V | ff_hot | 0.2913 | 0.2913 | met on the schematic |
-| Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.0973 | V | ff_hot | 0.0973 | 0.0973 | missed on the schematic |
+| Open-loop DC gain of each op-amp with its output clamp, outputs at the peak swing of a 0.8 FS tone (Q12) | at least 60 | 58.171 | dB | ff_hot | 58.171 | 64.155 | missed on the schematic |
+| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.22349 | V | ss_hot | 0.22349 | 0.27538 | met on the schematic |
+| Largest forward bias of a switched well against any terminal (R2) | at most 0.3 | 0.2887 | V | ff_hot | 0.2887 | 0.2887 | met on the schematic |
+| Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.0906 | V | ff_hot | 0.0906 | 0.0906 | missed on the schematic |
 | Delay from CLK rising to a valid BS into its pin load (R9) | at most 40 | 20.559 | ns | ss_cold | 20.559 | 20.559 | met on the schematic |
-| Open-loop DC gain of each op-amp with device mismatch (Q7) | at least 60 | 63.938 | dB | tt sample 5 | 63.938 | 67.947 | met on the schematic |
-| Input offset of each op-amp with device mismatch (Q7) | at most 5 | 3.358 | mV | tt sample 1 | 0.30148 | 3.358 | met on the schematic |
-| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 186.22 | ns | ss_hot | 179.85 | 186.22 | missed on the schematic |
+| Open-loop DC gain of each op-amp with device mismatch (Q7) | at least 60 | 63.965 | dB | tt sample 2 | 63.965 | 66.692 | met on the schematic |
+| Input offset of each op-amp with device mismatch (Q7) | at most 5 | 4.5557 | mV | tt sample 8 | 0.30148 | 4.5557 | met on the schematic |
+| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 150.6 | ns | ss_hot | 132.15 | 150.6 | met on the schematic |
 
-The drawn cells' own configurations passed DRC, LVS and extraction in the
-same run. bootstrap_switch (351 um2) and ota1 (7382 um2) signed off, with
-137.2 ohm of switch on-resistance at ss_cold, and 65.8 dB and 66.1 dB of ota1 gain at
-ss_cold and ff_hot on their extractions. integrator1 (45818 um2) is open on
-its settling row (179.5 ns at ss_cold and 185.8 ns at ss_hot against 160 ns).
-
-The clean-clone CI run of the present design had passed the stages below
-when this was written. bootstrap_switch (with its planted layout fault) and
-integrator1 reached SIGNOFF PASS, and in signoff/iwami_sigma.toml the
-modulator bench had finished its runs without an input and at +/-0.5 FS at
-every corner. The rest of that run (the mid-scale and mismatch runs, test
-mode, stress, power, start-up, the block benches, the sequencer's bench and
-flow, the planted faults and ota1's configuration) had not finished.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
-|---|---|---|---|---|---|---|
-| Peak SNDR in the 20 kHz band, dB | at least 68 | 69.42 | 69.41 | 69.32 | 69.68 | model with this corner's block figures |
-| Mean error at -0.5 and +0.5 FS, FS | at most 0.03 | 0.0078 | 0.0078 | 0 | 0 | transistors, first integrator extracted |
-| Ones density of the model against the transistors | at most 0.02 | 0.0117 | 0.0039 | 0 | 0.0078 | model and transistors |
-| First integrator settling to 0.1%, ns | at most 160 | | 132.3 | 149.3 | | extracted first integrator (integrator1 configuration) |
+The drawn cells' own configurations reached SIGNOFF PASS in the same run:
+bootstrap_switch (with its planted layout fault caught), ota1 (65.8 dB and
+66.1 dB of gain at ss_cold and ff_hot on its extraction) and integrator1
+(settling of 132.24 ns at ss_cold and 149.23 ns at ss_hot on its
+extraction). The three planted faults of the modulator configuration were
+caught. The run took 364 CPU minutes and 2 h 02 min of wall time, above the
+200 CPU minutes and 120 minutes that CI allows (ci_cpu_time in
+signoff/pending).
 
 ## 3. Sign-off
 
