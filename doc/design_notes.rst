@@ -384,9 +384,18 @@ the four settling runs, 9.3 for start-up and 2.5 for power, and the stress
 run took 49.9 minutes. The stress run started last, about 50 minutes into
 the modulator configuration, so it set the end of the run. Both the cap of
 200 CPU minutes and the 120 minutes of wall time are missed, and ci_cpu_time
-stays open. The levers left are the stress bench (KLU, which stopped at test
-entry before the extraction was merged, and its 10 ps steps at every edge),
-the integrator bench of every characterisation, and the order of the runs.
+stays open. The levers left are the stress bench, the integrator bench of
+every characterisation, and the order of the runs.
+
+After that run, the stress bench was run alone at ff_hot in a scratch copy
+(``signoff sim signoff/iwami_sigma.toml stress --corner ff_hot``) with KLU
+and with the marker's dense steps at 20 ps in place of 10 ps. It took 22.5
+minutes of wall time against 49.9 in the CI run, with other runs on the
+machine, and gave 2.0556 V, 0.2887 V and 0.0906 V against 2.0555 V,
+0.2887 V and 0.0906 V. KLU no longer stopped at test entry. The same run
+with KLU and 10 ps steps was still running after 28 CPU minutes. The bench
+as committed keeps the default solver and 10 ps, because that change has
+not been through a clean-clone CI run.
 
 4.1 Cuts in the simulation time
 -------------------------------
