@@ -85,12 +85,15 @@ CVB   VB 0 200f
 RBS   BS BSL 100
 CBS   BSL 0 2p
 
-* 0.1% of the step is 0.5 mV, so voltages are solved to 0.1 mV
-.options reltol=1e-4 klu
+* 0.1% of the step is 0.5 mV. At ss_hot these tolerances with 1 ns steps
+* timed the eight steps within 0.06 ns of a run at reltol 3e-5 with 0.5 ns
+* steps, in 56% of the CPU time of reltol 1e-4 with 0.5 ns steps; at reltol
+* 5e-4 one step was timed 17 ns late (design notes 4.1).
+.options reltol=2e-4 abstol=1e-10 vntol=1e-5 klu
 
 .control
 save v(y1p) v(y1n) v(xint1.sump) v(xint1.sumn) v(xint1.bpp) v(xint1.bpn)
-tran 0.5n 8.6u 0 0.5n
+tran 0.5n 8.6u 0 1n
 meas tran sump_min min v(xint1.sump) from=2u to=8.6u
 meas tran sumn_min min v(xint1.sumn) from=2u to=8.6u
 meas tran bpp_min  min v(xint1.bpp)  from=2u to=8.6u

@@ -23,8 +23,10 @@ VTS   TS01  0 PWL(0 0 {32.75*period} 0 {32.75*period+1n} 1 {48.75*period} 1 {48.
 BTEST TESTS 0 V = v(TS01)*v(SUP)
 RTEST TESTS TEST 50
 
-* The default solver is kept: with KLU the run stopped on a time step too
-* small at test entry, within the 10 ps steps.
+* KLU with 20 ps steps at the edges: with 10 ps steps KLU once stopped on a
+* time step too small at test entry, and the default solver took twice as
+* long. A run at ff_hot gave the same three figures to 0.1 mV (design notes 4).
+.options klu
 .control
 tran 2n 21.875u
 write stress.raw

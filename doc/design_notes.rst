@@ -102,7 +102,7 @@ Each failure met during design is listed with its cause and fix.
 - Saving every node of the stress bench wrote 3.6 GB, most of it the internal
   body nodes of the device models, over 783,000 time points. The bench now
   saves only device terminals, from a list that make builds from the
-  netlist, and takes 10 ps steps only at power-up and from the release of
+  netlist, and takes 20 ps steps only at power-up and from the release of
   RST_N onwards.
 
 2.5 Overload, reset and mismatch

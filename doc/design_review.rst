@@ -37,7 +37,7 @@ signoff/iwami_sigma.toml.
      - VCMI is 0.6 V and decoupled in the bias block. The bottom-plate and
        summing-node switches (W = 10 um) are much stronger than the
        bootstrapped top-plate switch.
-     - stress bench (FS steps against the opposite reference, 10 ps steps at
+     - stress bench (FS steps against the opposite reference, 20 ps steps at
        clock edges, row gate_stress); settling bench prints vsum_min_v, held
        to -50 mV at every corner by row summing_node_low
    * - R2
@@ -76,7 +76,7 @@ signoff/iwami_sigma.toml.
      - Every node that drives a gate in a fixed well stays within 30 mV of the
        rails.
      - stress bench prints gate_node_rail_excess_v (row gate_node_rails) from
-       every MOSFET gate, with 10 ps steps at clock edges
+       every MOSFET gate, with 20 ps steps at clock edges
    * - R6
      - The CI budget counted only some whole-circuit runs and came out 50%
        low.
@@ -159,7 +159,7 @@ signoff/iwami_sigma.toml.
      - CI took about 200 CPU minutes before extraction, the model and the
        faults were added.
      - high
-     - KLU in every whole-circuit transient but the stress bench, a shorter
+     - KLU in every whole-circuit transient, a shorter
        held-phase settling run, and rows kept whole.
      - design notes, section on simulation speed; the clean-clone run took
        237 CPU minutes, above the cap, and stands in signoff/pending

@@ -16,9 +16,9 @@ def test_marker_is_dense_only_near_edges():
     assert times[0] == 0 and times[-1] == pytest.approx(PERIOD, abs=1e-18)
     start = times[:-1]
     near = (start < 4.9e-9) | ((start >= PERIOD / 2 - 1.99e-9) & (start < PERIOD / 2 + 4.9e-9)) | (start > PERIOD - 1.99e-9)
-    assert steps[near] == pytest.approx(10e-12, rel=1e-6)
+    assert steps[near] == pytest.approx(20e-12, rel=1e-6)
     assert steps.max() > 100e-9
-    assert np.sum(np.abs(times - PERIOD / 2) <= 2.0001e-9) == 401
+    assert np.sum(np.abs(times - PERIOD / 2) <= 2.0001e-9) == 201
 
 
 def test_expand_reads_project_includes(tmp_path):
