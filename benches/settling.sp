@@ -85,10 +85,11 @@ CVB   VB 0 200f
 RBS   BS BSL 100
 CBS   BSL 0 2p
 
-* 0.1% of the step is 0.5 mV. At ss_hot these tolerances with 1 ns steps
-* timed the eight steps within 0.06 ns of a run at reltol 3e-5 with 0.5 ns
-* steps, in 56% of the CPU time of reltol 1e-4 with 0.5 ns steps; at reltol
-* 5e-4 one step was timed 17 ns late (design notes 4.1).
+* 0.1% of the step is 0.5 mV. These tolerances with 1 ns steps timed the
+* eight steps within 0.08 ns (ss_hot) and 0.11 ns (ss_cold) of a run at
+* reltol 3e-5 with 0.5 ns steps, in 56% of the CPU time of reltol 1e-4 with
+* 0.5 ns steps; at reltol 5e-4 one step was timed 17 ns late (design notes
+* 4.1).
 .options reltol=2e-4 abstol=1e-10 vntol=1e-5 klu
 
 .control

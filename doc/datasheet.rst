@@ -288,8 +288,8 @@ The figures in the table below come from the clean-clone CI run of the
 present design (``make test`` in .ci/run, verdict SIGNOFF OPEN for
 signoff/iwami_sigma.toml with only the rows of signoff/pending open) that
 the README's results table gives. The settling row of the first
-integrator's own configuration (signoff/integrator1.toml) gave 132.24 ns and
-149.23 ns in the same run. The minimum and maximum are taken over the
+integrator's own configuration (signoff/integrator1.toml) gave 132.19 ns and
+149.20 ns in the same run. The minimum and maximum are taken over the
 corners that the bench column names, and the typical figure is the one at
 tt where the run lists it. The source column says what was simulated:
 
@@ -353,7 +353,7 @@ tt where the run lists it. The source column says what was simulated:
      - X
    * - First integrator settling to 0.1% of its largest steps, the steps
        after RST_N rises included
-     - 132.2
+     - 132.1
      -
      - 150.6
      - ns
@@ -494,28 +494,28 @@ clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
      - ff_hot
      - Limit
    * - Peak SNDR, dB
-     - 69.55
-     - 69.73
-     - 69.48
-     - 69.02
+     - 70.08
+     - 69.52
+     - 69.16
+     - 69.36
      - 68 min (74 stretch)
    * - Amplitude at the peak, dBFS
      - -5
      - -6
-     - -5
-     - -5
+     - -4
+     - -6
      -
    * - Worst third harmonic, dBc (at -1 dBFS)
-     - -60.3
      - -60.6
-     - -60.6
-     - -59.9
+     - -60.7
+     - -60.2
+     - -60.1
      -
    * - Model ones at +3/8 FS and -3/8 FS in test mode
-     - 89, 40
      - 89, 41
-     - 88, 41
      - 89, 40
+     - 88, 41
+     - 88, 41
      - 88 and 40, within 4
    * - Sample noise per sample, kT/C and ota1 (estimates), uV rms
      - 182, 179
@@ -783,7 +783,7 @@ list (signoff/pending).
    * - Item
      - State
    * - Stretch SNDR (74 dB)
-     - 69.0 dB to 69.7 dB on the model (section 4.1), a stretch row that
+     - 69.2 dB to 70.1 dB on the model (section 4.1), a stretch row that
        gates nothing
    * - Gate voltage of any device (2.0 V)
      - 2.056 V at ff_hot with the extracted first integrator (2.010 V on
@@ -799,5 +799,7 @@ list (signoff/pending).
    * - Characterisation time of one corner (60 s)
      - About 110 CPU seconds at tt
    * - CI time
-     - 364 CPU minutes and 122 minutes of wall time in the clean-clone run,
-       against 200 CPU minutes and 120 minutes
+     - 283 CPU minutes and 84 minutes of wall time in the clean-clone run
+       on four threads, against 200 CPU minutes and 120 minutes; the rows
+       as locked need about 177 CPU minutes of whole-circuit runs and
+       characterisations alone (design notes 4.3)

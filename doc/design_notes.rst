@@ -255,9 +255,10 @@ measured it. All figures come from the schematic.
    logic reaches 0.090 V past a rail before the release of RST_N. well_forward
    is met at 0.291 V.
 
-The clean-clone CI run of the present design, with RST_N released in cycle
-16 and the merged extraction of section 4.1 but no change to these
-mechanisms, gave 2.0555 V, 0.289 V and 0.0906 V. The worst device is again
+The clean-clone CI run with RST_N released in cycle 16 and the merged
+extraction of section 4.1 but no change to these mechanisms gave 2.0555 V,
+0.289 V and 0.0906 V, and the clean-clone run of section 4.3, with KLU and
+20 ps steps in the stress bench, 2.0556 V, 0.2887 V and 0.0906 V. The worst device is again
 a select gate of the first integrator at the second reset pulse (20.02 us,
 cycle 51).
 
@@ -394,8 +395,8 @@ minutes of wall time against 49.9 in the CI run, with other runs on the
 machine, and gave 2.0556 V, 0.2887 V and 0.0906 V against 2.0555 V,
 0.2887 V and 0.0906 V. KLU no longer stopped at test entry. The same run
 with KLU and 10 ps steps was still running after 28 CPU minutes. The bench
-as committed keeps the default solver and 10 ps, because that change has
-not been through a clean-clone CI run.
+now takes KLU and 20 ps steps, and the settling bench the tolerances of
+section 4.1. Section 4.3 gives the clean-clone run with both.
 
 4.1 Cuts in the simulation time
 -------------------------------
@@ -468,9 +469,55 @@ before it settled, so the modulator bench's y1_first_fs and y2_first_fs and
 the start-up figure are the ones to watch.
 
 The committed tolerances are used by the modulator, test-mode, start-up and
-power benches. The settling bench keeps reltol 1e-4 and its 0.5 ns steps,
-and the stress bench its default tolerances and 10 ps steps at the edges,
-since both read fast peaks and small errors.
+power benches. The stress bench keeps the default tolerances, with 20 ps
+steps at the edges, since it reads fast peaks.
+
+The settling bench times each step to 0.1%, a band of 0.47 mV. Its decks of
+the integrator1 configuration at ss_hot and ss_cold, from the clean-clone
+CI run above, were run in scratch copies with other runs on the machine.
+The first transient had taken 0.5 ns steps and the held run 5 ns steps,
+both at reltol 1e-4. The table gives the CPU time of both transients and
+the eight step times at ss_hot against a run at reltol 3e-5 with 0.5 ns
+steps (148.95, 126.72, 149.25, 126.55, 149.03, 126.45, 149.05 and 126.42
+ns, 636 CPU s). abstol 1e-10 and vntol 1e-5 are written "loose" below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting of the first transient, and reltol
+     - CPU s at ss_hot
+     - Largest gap to the reltol 3e-5 run
+   * - 0.5 ns, 1e-4 (as committed before)
+     - 470
+     - 0.04 ns
+   * - 1 ns, 1e-4; 2 ns, 1e-4
+     - 420; 415
+     - 0.08 ns; 0.42 ns
+   * - 1 ns, 1e-4, held run at 10 ns steps
+     - 483
+     - 0.44 ns
+   * - 1 ns, 1e-4 loose
+     - 339
+     - 0.05 ns
+   * - 1 ns, 3e-4; 5e-4
+     - 313; 278
+     - 0.14 ns; 0.17 ns
+   * - 1 ns, 2e-4 loose (committed)
+     - 263
+     - 0.08 ns
+   * - 1 ns, 3e-4 loose
+     - 215
+     - 0.07 ns
+   * - 1 ns, 5e-4 loose
+     - 189
+     - 16.8 ns: the last step left the band again late in its phase
+
+At ss_cold the committed setting timed the steps within 0.11 ns of a run
+at reltol 3e-5 with 0.5 ns steps (132.21 ns against 132.24 ns at most; the
+setting before was within 0.02 ns), and vsum_min_v moved by at most 0.6 mV
+at either corner. reltol 3e-4 loose was
+not taken, because reltol 5e-4 loose was the first setting that misread a
+step, and the bench needs its margin from the band more than the time.
 
 The characterisation's integrator bench does not take them. With the same
 tolerances, its 28 steps took half the Newton iterations (31,905 against
@@ -544,6 +591,75 @@ at test entry. The settling bench's second run holds the integrating phase
 twice as long, not three times. The bench rows, corners and counted cycles
 are unchanged. RST_N was still released in cycle 32 in that run (section
 4.1 gives the earlier release).
+
+4.3 Whole-circuit runs and the CPU cap
+--------------------------------------
+
+The whole-circuit runs are most of the CI time. Each holds about 400
+MOSFETs (200 nfet_01v8, 145 pfet_01v8 and 53 low-Vt devices), whose kit
+model has body resistances (rbodymod = 1), so the 288-cycle run at tt and
+0 FS of the clean-clone run of section 4 solved 2,297 equations; its log
+gives 75% of the time to the matrix load, 12% to factoring and 3% to
+solving. Over cycles 30 to 47 of a run at tt and +0.5 FS, 80 of the about
+110 accepted time points of a cycle lay within 10 ns after the two clock
+edges, at steps of 0.25 ns to 0.4 ns.
+
+The trials below ran the first 48 cycles of that run (``tran`` stopped at
+18.75 us, RST_N released in cycle 16) in scratch copies, up to four at
+once, and compared y1 and y2 late in each phase against a run at reltol
+5e-4 with the other tolerances at their defaults (102,836 Newton
+iterations). The committed setting took 30,419 iterations and stayed
+within 1.35 mV in y1 and 1.03 mV in y2 over cycles 17 to 47, with the same
+bits. None of the trials is committed.
+
+1. ngspice sets the truncation tolerance trtol to 1 whenever an XSPICE
+   device is in the circuit (its log: "Reducing trtol to 1 for xspice 'A'
+   devices"); the sequencer's input bridge is one. With ``set xtrtol=7``,
+   the kit default, the run took 17,177 iterations, but the first bit after
+   the release of RST_N already differed, and between later differing bits
+   y1 lay up to 28 mV off. The same run with the sequencer and its bridges removed,
+   which also runs at trtol 7, did the same. ``set xtrtol=3`` took 22,512
+   iterations, with the same bits and y2 up to 10 mV off.
+2. Device bypass (``bypass=1``) took 23% less CPU time with the same
+   iterations, but y2 drifted to 13.6 mV off. At reltol 1e-3 with bypass,
+   y2 stayed within 3.4 mV, but the run took more CPU time than the
+   committed setting.
+3. reltol 4e-3 and 5e-3 took 11% and 17% fewer iterations, with y within
+   3.0 mV and 7.1 mV.
+4. Steps of at most 100 ns in place of 40 ns took the same iterations, and
+   y2 drifted by about 0.5 mV a cycle, and two bits differed.
+5. The first 48 cycles took 77 CPU s alone on the machine, against 90 to
+   96 s with three other runs beside them: the sharing of the machine, not
+   the work, made about a sixth of the CPU time of the clean-clone run.
+
+The locked rows ask for thirteen transistor runs of 288 cycles (dc_mean,
+dc_mean_typical, dc_mean_mismatch and model_agreement), four test-mode
+runs of 304 cycles, four start-up runs of 64, the power run of 72 and the
+stress run of 56: about 5,300 whole-circuit cycles. At 1.6 CPU s a cycle,
+the rate of a run alone, they take about 142 CPU minutes, and the 21
+characterisations (17 modulator runs and 4 in the sndr_peak fault) about
+35 more at 100 s each, before the settling, stress, layout, flow and
+logic runs. The cap of 200 CPU minutes is therefore out of reach with the
+tolerances of section 4.1 and the rows as locked; it would take
+tolerances that the trials above show move the integrator states by
+several millivolts. ci_cpu_time stays in signoff/pending.
+
+The clean-clone .ci/run of the present design, with the stress bench on KLU
+with 20 ps steps and the settling tolerances of section 4.1, ran with an
+empty HOME on four of the machine's eight threads, with scratch runs beside
+it for its first ten minutes. It exited 0, with the same verdicts as
+before: iwami_sigma SIGNOFF OPEN with only the rows of signoff/pending
+open, the three other configurations SIGNOFF PASS, and the three faults
+caught. /usr/bin/time -v gave 16,856 s of user time and 108 s of system
+time, 283 CPU minutes, and 1 h 23 min 41 s of wall time. The sums of the
+wall times of the runs of each bench were 168.9 minutes for the 17
+modulator runs, 43.1 for test mode, 22.7 for stress, 17.1 for the four
+settling runs and 8.1 for the two of the integrator1 configuration, 8.2 for
+start-up, 3.6 for the flow and 2.0 for power. The stress run started last
+and ran alone at the end. A machine with two cores would take at least 141
+minutes of wall time at this CPU time, or about 118 minutes if every run
+took the time that it takes alone (trial 5 above), so the 120-minute limit
+is not assured there either.
 
 5. Corner crossings
 ===================
@@ -807,13 +923,13 @@ schematics).
      - 0.2448
      - 0.2431
    * - Cubic term c3 (mean of both bits)
-     - 0.00014
+     - 0.00013
      - 0.00010
      - 0.00009
-     - 0.00020
+     - 0.00018
    * - Fit residual, FS rms
      - 0.00017
-     - 0.00015
+     - 0.00016
      - 0.00015
      - 0.00021
    * - y1 and y2 clamp levels, FS
@@ -823,7 +939,7 @@ schematics).
      - 1.58, 1.44
    * - y2 settling time constant, ns
      - 18.8
-     - 57.9
+     - 58.1
      - 34.1
      - 17.7
    * - Comparator offset and hysteresis, mV
@@ -837,27 +953,29 @@ schematics).
      - 194, 188
      - 228, 208
    * - Peak SNDR of the model, dB (at dBFS)
-     - 69.55 (-5)
-     - 69.73 (-6)
-     - 69.48 (-5)
-     - 69.02 (-5)
+     - 70.08 (-5)
+     - 69.52 (-6)
+     - 69.16 (-4)
+     - 69.36 (-6)
    * - Worst third harmonic, dBc (at dBFS)
-     - -60.3 (-1)
      - -60.6 (-1)
-     - -60.6 (-1)
-     - -59.9 (-1)
+     - -60.7 (-1)
+     - -60.2 (-1)
+     - -60.1 (-1)
    * - Model test-mode counts
-     - 89, 40
      - 89, 41
-     - 88, 41
      - 89, 40
+     - 88, 41
+     - 88, 41
 
 The model's peak SNDR moves by about half a decibel between runs of the same
 design. Magic wrote the extraction's elements in another order in each
 clean clone, with the same devices and the same capacitance on every net,
 and the fitted charges at tt then differed by up to 2e-5, which moved the
-peak at tt from 70.06 dB in a run made an hour earlier to 69.55 dB. The
-margin of about 1 dB over the 68 dB row is of the same order.
+peak at tt from 70.06 dB in a run made an hour earlier to 69.55 dB; the
+clean-clone run of the table gave 70.08 dB there, and the lowest corner
+moved from ff_hot (69.02 dB) to ss_hot (69.16 dB). The margin of about
+1 dB over the 68 dB row is of the same order.
 
 With the earlier layout of the first integrator (section 3.3, first run), a
 sign-off run made before the CI run gave a peak SNDR of 68.37 dB to 69.79 dB
@@ -885,7 +1003,7 @@ and ``make linearity`` records five tones.
 The integrator bench is most of the characterisation. Alone on the machine
 of section 4 it took 196 CPU s at tt (63,230 Newton iterations, 44 cycles),
 and the whole characterisation with its thirteen model runs about 230 s.
-That is above the 60 s that a corner may take. Four attempts are recorded:
+That is above the 60 s that a corner may take. Five attempts are recorded:
 
 1. Coarser time steps (tran 100n, with and without Gear integration) were
    slower.
@@ -903,6 +1021,13 @@ That is above the 60 s that a corner may take. Four attempts are recorded:
    committed, on the merged extraction. The whole characterisation of tt
    with its fourteen model runs then took 108.7 CPU s in ngspice and the
    model and 1.6 s in Python, on one core that a CI run shared.
+
+5. Steps of at most 20 ns and 40 ns in place of 10 ns, run three at once
+   with the committed bench on the tt deck of an earlier CI run, took 122 s
+   and 115 s against 107 s, so no time was saved; at 20 ns the fitted hold
+   term moved from 0.99975 to 0.99986 and the second integrator's time
+   constant from 18.79 ns to 20.77 ns, and at 40 ns the x^2 terms moved
+   from -6e-5 and -8e-5 to -2.6e-4 and +1.9e-4.
 
 The bench keeps its 28 steps, and characterisation_time stays in
 signoff/pending. The bench takes 8.9 Newton iterations a time point,
@@ -926,29 +1051,31 @@ The worst harmonic lies at 0 dBFS, where the loop overloads.
      - At
      - Worst HD3
    * - 1.1 kHz
-     - 70.51 dB
-     - -3.9 dBFS
-     - -62.1 dBc
+     - 70.82 dB
+     - -5.2 dBFS
+     - -62.2 dBc
    * - 2.3 kHz
-     - 70.12 dB
-     - -2.6 dBFS
+     - 70.64 dB
+     - -3.9 dBFS
      - -54.8 dBc
    * - 3.9 kHz
-     - 69.83 dB
-     - -5.2 dBFS
-     - -48.2 dBc
+     - 69.91 dB
+     - -3.9 dBFS
+     - -48.1 dBc
    * - 4.9 kHz
-     - 69.66 dB
-     - -5.2 dBFS
+     - 69.27 dB
+     - -3.9 dBFS
      - -45.1 dBc
    * - 6.1 kHz
-     - 69.36 dB
+     - 69.27 dB
      - -5.2 dBFS
-     - -42.2 dBc
+     - -42.1 dBc
 
 The 32-point grid and the 13-point sweep of the sign-off bench sample
-different amplitudes, so their peaks at 4.9 kHz differ (69.66 dB here,
-69.55 dB in the bench).
+different amplitudes, so their peaks at 4.9 kHz differ (69.27 dB here at
+-3.9 dBFS, 70.08 dB in the bench at -5 dBFS); near the peak the bench's
+SNDR moves by up to 1.7 dB between neighbouring amplitudes (68.34 dB at
+-4 dBFS at tt).
 
 8. Sequencer bench, reset test and flow
 =======================================

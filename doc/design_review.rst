@@ -159,10 +159,13 @@ signoff/iwami_sigma.toml.
      - CI took about 200 CPU minutes before extraction, the model and the
        faults were added.
      - high
-     - KLU in every whole-circuit transient, a shorter
-       held-phase settling run, and rows kept whole.
-     - design notes, section on simulation speed; the clean-clone run took
-       237 CPU minutes, above the cap, and stands in signoff/pending
+     - KLU in every whole-circuit transient, looser tolerances checked
+       against tight runs, a shorter held-phase settling run, and rows kept
+       whole.
+     - design notes, section on simulation speed; the clean-clone run of the
+       present design took 283 CPU minutes, above the cap, which the rows
+       as locked put out of reach (design notes 4.3), and stands in
+       signoff/pending
    * - Q5
      - The stress scan reported no drain-source or junction reverse voltage.
      - medium

@@ -47,16 +47,16 @@ give the attempts made on each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 | 69.024 | dB | ff_hot | 69.024 | 69.733 | met on the schematic |
-| Peak SNDR in the 20 kHz band, stretch goal | at least 74 | 69.024 | dB | ff_hot | 69.024 | 69.733 | missed on the schematic (stretch) |
+| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 | 69.159 | dB | ss_hot | 69.159 | 70.077 | met on the schematic |
+| Peak SNDR in the 20 kHz band, stretch goal | at least 74 | 69.159 | dB | ss_hot | 69.159 | 70.077 | missed on the schematic (stretch) |
 | Bitstream mean error at DC inputs of -0.5 and +0.5 FS over 256 cycles, transistors | at most 0.03 | 0.00781 | FS | ss_hot vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
 | Bitstream mean error at DC inputs of -0.5, 0 and +0.5 FS over 256 cycles, transistors, typical corner | at most 0.03 | 0 | FS | tt vin_fs=-0.5 | 0 | 0 | met on the schematic |
 | Bitstream mean error at +0.5 FS over 256 cycles with device mismatch, transistors | at most 0.03 | 0.00781 | FS | tt vin_fs=0.5 sample 2 | 0 | 0.00781 | met on the schematic |
 | Ones density of the model against the transistors over the same 256-cycle runs | at most 0.02 | 0.00781 |  | tt vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
 | Test mode reports pass (counts of 88 and 40 within 4), transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Sampling-switch on-resistance from 0 V to VDD, extracted once drawn | at most 600 | 137.2 | ohm | ss_cold | 137.2 | 137.2 | met |
-| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0555 | V | ff_hot | 2.0555 | 2.0555 | missed on the schematic |
-| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 150.6 | ns | ss_hot | 132.15 | 150.6 | met on the schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0556 | V | ff_hot | 2.0556 | 2.0556 | missed on the schematic |
+| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 150.6 | ns | ss_hot | 132.12 | 150.6 | met on the schematic |
 | Total power from VDD, references and bias while converting | at most 500 | 184.79 | uW | tt | 184.79 | 184.79 | met on the schematic |
 | Differential loop phase margin of each op-amp in each clock phase with its real load | at least 60 | 67.734 | deg | ff_hot | 67.734 | 94.036 | met on the schematic |
 | Common-mode loop phase margin of each op-amp with its switched-capacitor feedback | at least 45 | 108.05 | deg | ff_hot | 108.05 | 119.92 | met on the schematic |
@@ -67,22 +67,22 @@ give the attempts made on each.
 | Open-loop DC gain of each op-amp at its operating point (R3) | at least 60 | 64.541 | dB | ss_cold | 64.541 | 66.063 | met on the schematic |
 | Smallest Vds - Vdsat of the saturated op-amp devices (R3) | at least 0.05 | 0.099941 | V | ss_cold | 0.099941 | 0.34926 | met on the schematic |
 | Open-loop DC gain of each op-amp with its output clamp, outputs at the peak swing of a 0.8 FS tone (Q12) | at least 60 | 58.171 | dB | ff_hot | 58.171 | 64.155 | missed on the schematic |
-| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.22349 | V | ss_hot | 0.22349 | 0.27538 | met on the schematic |
+| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.22337 | V | ss_hot | 0.22337 | 0.27523 | met on the schematic |
 | Largest forward bias of a switched well against any terminal (R2) | at most 0.3 | 0.2887 | V | ff_hot | 0.2887 | 0.2887 | met on the schematic |
 | Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.0906 | V | ff_hot | 0.0906 | 0.0906 | missed on the schematic |
 | Delay from CLK rising to a valid BS into its pin load (R9) | at most 40 | 20.559 | ns | ss_cold | 20.559 | 20.559 | met on the schematic |
 | Open-loop DC gain of each op-amp with device mismatch (Q7) | at least 60 | 63.965 | dB | tt sample 2 | 63.965 | 66.692 | met on the schematic |
 | Input offset of each op-amp with device mismatch (Q7) | at most 5 | 4.5557 | mV | tt sample 8 | 0.30148 | 4.5557 | met on the schematic |
-| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 150.6 | ns | ss_hot | 132.15 | 150.6 | met on the schematic |
+| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 150.6 | ns | ss_hot | 132.12 | 150.6 | met on the schematic |
 
 The drawn cells' own configurations reached SIGNOFF PASS in the same run:
 bootstrap_switch (with its planted layout fault caught), ota1 (65.8 dB and
 66.1 dB of gain at ss_cold and ff_hot on its extraction) and integrator1
-(settling of 132.24 ns at ss_cold and 149.23 ns at ss_hot on its
+(settling of 132.19 ns at ss_cold and 149.20 ns at ss_hot on its
 extraction). The three planted faults of the modulator configuration were
-caught. The run took 364 CPU minutes and 2 h 02 min of wall time, above the
-200 CPU minutes and 120 minutes that CI allows (ci_cpu_time in
-signoff/pending).
+caught. The run took 283 CPU minutes and 1 h 24 min of wall time on four
+threads, above the 200 CPU minutes that CI allows (ci_cpu_time in
+signoff/pending); on two cores it would take about two hours.
 
 ## 3. Sign-off
 
