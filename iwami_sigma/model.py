@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "model_bench"
@@ -42,7 +42,7 @@ def run(folder, name, values, binary=BINARY):
     binary, folder = Path(binary), Path(folder).resolve()
     if not binary.is_file():
         raise MeasurementError(f"{binary}: no compiled model (build it with make model)")
-    cycles = int(values.get("cycles", 288))
+    cycles = int(values.get("cycles", FIRST_COUNTED_CYCLE + COUNTED_CYCLES))
     path = folder / f"{name}.bits"
     path.unlink(missing_ok=True)
     done = subprocess.run([str(binary), *plusargs(values), f"+out={path}"], cwd=folder,

@@ -7,13 +7,15 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasurementError
+from . import RESET_RELEASE_CYCLE, MeasurementError
 from .bitstream import bits
 from .waveform import read_table
 
-WINDOWS = {"count_high": 32, "count_low": 176}
+# the sequencer's SETTLE_CYCLES and COUNT_CYCLES: it settles before each count
+SETTLE = 16
 LENGTH = 128
-# RST_N rises in cycle 16, and the sequencer settles 16 cycles before each count
+WINDOWS = {"count_high": RESET_RELEASE_CYCLE + SETTLE,
+           "count_low": RESET_RELEASE_CYCLE + 2 * SETTLE + LENGTH}
 CYCLES = WINDOWS["count_low"] + LENGTH
 
 
