@@ -661,6 +661,15 @@ minutes of wall time at this CPU time, or about 118 minutes if every run
 took the time that it takes alone (trial 5 above), so the 120-minute limit
 is not assured there either.
 
+A second clean-clone run, of the commit that derives the test-mode windows
+and the model's default run length from the release and counting constants
+(no change to any deck), ran alone on four threads: exit 0, the same
+verdicts, 15,130 s of user time and 104 s of system time, 254 CPU minutes,
+and 1 h 19 min 30 s of wall time. Its peak SNDR lay from 69.23 dB (ff_hot)
+to 70.00 dB, and its settling figure was 150.66 ns at ss_hot. The figures
+of the README, the datasheet and these notes come from the first of the two
+runs.
+
 5. Corner crossings
 ===================
 
