@@ -51,6 +51,7 @@ build/layout/%.mag: layout/%.tcl
 	test -s $@ || { tail -20 $(dir $@)$*.log; exit 1; }
 
 build/layout/integrator1.mag: build/layout/bootstrap_switch.mag build/layout/ota1.mag
+build/layout/bootstrap_switch.mag build/layout/integrator1.mag: layout/netlist_order.tcl
 
 # Flat extractions that the scripts write beside the layouts, simulated in
 # place of the schematics

@@ -190,6 +190,13 @@ reported by signoff are 351 um2 (bootstrap_switch), 7382 um2 (ota1) and
 - The stress bench saves every device terminal, from a list that make builds.
   The list now reads the drawn cells' extractions ahead of the schematics, so
   its names are those of the simulated netlist.
+- Magic's ext2spice numbers and orders the elements of a flat extraction
+  differently in every run, although the elements themselves are the same,
+  so each clean clone simulated another netlist. The scripts now sort the
+  devices and then the capacitors on their nodes and values, and number them
+  in that order. tests/test_layout.py builds the layouts in two folders and
+  compares the extractions byte for byte, and the bootstrap_switch, ota1 and
+  integrator1 configurations were run again on the sorted netlists.
 
 3. Rows not yet met
 ===================

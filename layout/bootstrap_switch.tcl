@@ -456,11 +456,15 @@ label_at hold  metal1 [expr {([px XM11 right] + [px XM10 left]) / 2.0}] [py XM11
 # Netlist for simulation
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] netlist_order.tcl]
+
 # The kit's well diode model has a 1 nohm series resistance, on which ngspice
 # stalls the ron transient from IN = 1.1 V at ss_cold. The netlist simulated
 # at sign-off is therefore Magic's own extraction with rs_int set to zero on
 # that diode, as in the schematic. The extraction runs on a flat copy, since
 # the device cells alone would each see their own body in the isolated well.
+# Elements are then sorted and renumbered, because ext2spice writes them in
+# another order in every run.
 flatten bootstrap_switch_flat
 load bootstrap_switch_flat
 extract all
@@ -486,7 +490,7 @@ if {$diodes != 1} {
     error "expected one well diode in the extraction, found $diodes"
 }
 set netlist [open bootstrap_switch.extracted.spice w]
-puts -nonewline $netlist $text
+puts -nonewline $netlist [canonical_extraction $text]
 close $netlist
 
 # ------------------------------------------------------------------------------

@@ -1096,10 +1096,14 @@ foreach part [list $top $bottom_p $bottom_n] {
 # Netlist for simulation
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] netlist_order.tcl]
+
 # The kit's well diode model has a 1 nohm series resistance, on which ngspice
 # stalls the transient, so the netlist simulated at sign-off is Magic's own
 # flat extraction with rs_int set to zero on the two switches' well diodes, as
 # in the schematic. Subcell nets are renamed from XBSP/gate to XBSP_gate.
+# Elements are then sorted and renumbered, because ext2spice writes them in
+# another order in every run.
 flatten integrator1_flat
 load integrator1_flat
 extract all
@@ -1141,7 +1145,7 @@ proc simulation_netlist {text} {
 }
 
 set netlist [open integrator1.extracted.spice]
-set text [simulation_netlist [read $netlist]]
+set text [canonical_extraction [simulation_netlist [read $netlist]]]
 close $netlist
 set netlist [open integrator1.extracted.spice w]
 puts -nonewline $netlist $text
