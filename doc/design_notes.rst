@@ -196,7 +196,7 @@ reported by signoff are 351 um2 (bootstrap_switch), 7382 um2 (ota1) and
   devices and then the capacitors on their nodes and values, and number them
   in that order. tests/test_layout.py builds the layouts in two folders and
   compares the extractions byte for byte, and the bootstrap_switch, ota1 and
-  integrator1 configurations were run again on the sorted netlists.
+  integrator1 configurations were run again after the change and passed.
 
 3. Rows not yet met
 ===================
