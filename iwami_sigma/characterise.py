@@ -2,6 +2,7 @@
 # characterise.py    Block figures of one corner for the model
 # ------------------------------------------------------------------------------
 
+import itertools
 import re
 from pathlib import Path
 
@@ -21,52 +22,99 @@ BOLTZMANN = 1.380649e-23
 INPUTS = (-0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9)
 RELEASE_CYCLE = 10
 FIRST_CYCLE = 10
-CLAMP_CYCLES = 5
+GROUP_STEPS = 4
+DC_GROUP_STEPS = 8
+CLAMP_CYCLES = 6
+CLAMP_MARGIN = 0.2
+CLEAR_RESIDUE = 0.3
+CLEAR_FROM = 0.46
+CLEAR_TO = 1.25
 
 
-def schedule():
-    """Every input with both bits, each from a cleared first integrator.
+def group(x, count, start=CLEAR_RESIDUE):
+    """Steps at one held input, with the bit pattern that holds both states
+    smallest from any start within the given distance of zero.
 
-    Each condition (x, v) is followed by (-x, -v), whose step cancels it, so
-    the first step of every pair starts from y1 near zero. Pairs alternate
-    the sign of their first bit to keep y2 small."""
+    The first step recovers from the clear and is not fitted, so both bits
+    must come among the others. A clear leaves up to 0.3 FS on the outputs at
+    the slow cold corner, where the reset devices are weak."""
+    starts = [(0.0, 0.0)] + [(a * start, b * start) for a in (-1, 1) for b in (-1, 1)]
+    best = None
+    for pattern in itertools.product((1, -1), repeat=count + 1):
+        if len(set(pattern[1:])) < 2:
+            continue
+        peak = 0.0
+        for y1, y2 in starts:
+            for v in pattern:
+                y1, y2 = y1 + (x - v) / 4, y2 + y1 / 2 - v / 4
+                peak = max(peak, abs(y1), abs(y2))
+        if best is None or peak < best[0] - 1e-12:
+            best = (peak, pattern)
+    return [(x, v) for v in best[1]]
+
+
+def schedule(inputs=INPUTS, count=GROUP_STEPS):
+    """Groups of steps at each input, each group from cleared integrators.
+
+    The input is held through a group, as the loop sees an in-band input. An
+    input that alternates from cycle to cycle reads a 1.2% lower gain, since
+    an input step in an integrating phase couples into that cycle's charge.
+    None is a cleared cycle."""
     order = []
-    for index, x in enumerate(INPUTS):
-        for v in ((1, -1) if index % 2 == 0 else (-1, 1)):
-            order += [(x, v), (-x, -v)]
+    for x in inputs:
+        if order:
+            order.append(None)
+        order += group(x, count)
     return order
 
 
+def dc_schedule(x, count=DC_GROUP_STEPS):
+    """One group of steps at the one input of a DC run."""
+    return group(x, count)
+
+
 def clamp_schedule():
-    """Largest steps upwards until both outputs rest on their clamps. The
-    clamps are symmetric devices, so one side serves."""
-    return [(0.9, -1)] * CLAMP_CYCLES
+    """Largest steps upwards from a clear until both outputs rest on their
+    clamps. The clamps are symmetric devices, so one side serves."""
+    return [None] + [(0.9, -1)] * CLAMP_CYCLES
 
 
 def stimulus(steps, period=PERIOD):
-    """PWL sources of the reset, input and bit, one (x, v) a cycle from FIRST_CYCLE.
+    """PWL sources of the reset, input and bit, one step a cycle from FIRST_CYCLE.
 
     x moves in the integrating phase before its cycle and v early in its own
-    sampling phase, as the comparator output does. A step of None holds
-    RST_N low for one cycle from a quarter period into it."""
+    sampling phase, as the comparator output does. A step of None clears both
+    integrators: RST_N falls just after its state is read and rises a quarter
+    period into the next cycle. It keeps the input of the step before it, so
+    the input moves to the next group's during the clear, and its bit follows
+    the sign of its input, which keeps small the charge that the reset lets
+    through."""
     release = RELEASE_CYCLE * period + period / 4
     reset_points = [(0.0, 0), (release, 0), (release + 1e-9, 1)]
-    xs, vs = [0.0], [0]
+    held = [step for step in steps if step is not None]
+    if not held:
+        raise MeasurementError("a schedule needs at least one step")
+    xs, vs = [held[0][0]], [0]
     for index, step in enumerate(steps):
         if step is None:
-            start = (FIRST_CYCLE + index) * period + period / 4
-            reset_points += [(start, 1), (start + 1e-9, 0), (start + period, 0), (start + period + 1e-9, 1)]
-            step = (0.0, -1)
+            if index > 0 and steps[index - 1] is None:
+                raise MeasurementError("a schedule clears once between groups")
+            start = (FIRST_CYCLE + index + CLEAR_FROM) * period
+            end = (FIRST_CYCLE + index + CLEAR_TO) * period
+            reset_points += [(start, 1), (start + 1e-9, 0), (end, 0), (end + 1e-9, 1)]
+            step = (xs[-1], 1 if xs[-1] >= 0 else -1)
         xs.append(step[0])
         vs.append(1 if step[1] > 0 else 0)
     x_points = [(0.0, xs[0])]
     v_points = [(0.0, vs[0])]
     for index in range(1, len(xs)):
         cycle = FIRST_CYCLE + index - 1
-        when = (cycle - 1) * period + 0.75 * period
-        x_points += [(when, xs[index - 1]), (when + 1e-9, xs[index])]
-        when = cycle * period + period / 10
-        v_points += [(when, vs[index - 1]), (when + 1e-9, vs[index])]
+        if xs[index] != xs[index - 1]:
+            when = (cycle - 1) * period + 0.75 * period
+            x_points += [(when, xs[index - 1]), (when + 1e-9, xs[index])]
+        if vs[index] != vs[index - 1]:
+            when = cycle * period + period / 10
+            v_points += [(when, vs[index - 1]), (when + 1e-9, vs[index])]
 
     def pwl(name, node, points):
         body = " ".join(f"{time:.6e} {value:g}" for time, value in points)
@@ -84,6 +132,14 @@ def stimulus(steps, period=PERIOD):
 def states(table, name, first, count, period=PERIOD):
     """The integrator's output late in each sampling phase, where it holds."""
     return sample(table, name, (np.arange(first, first + count) + 0.45) * period)
+
+
+def fitted_cycles(steps):
+    """Indices of the steps that are fitted. The first step after the release
+    or a clear is left out, because the op-amps are still recovering from the
+    reset when its starting state is read."""
+    return np.array([index for index, step in enumerate(steps)
+                     if step is not None and index > 0 and steps[index - 1] is not None], dtype=int)
 
 
 def fit_first(xs, vs, y1, steps):
@@ -109,6 +165,27 @@ def fit_first(xs, vs, y1, steps):
             "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
+def fit_steps(vs, y1, steps):
+    """Step of the first integrator for each bit at one held input, and its hold.
+
+    steps[n] = s_high [v = +1] + s_low [v = -1] + (hold - 1) y1."""
+    vs, y1, steps = (np.asarray(values, dtype=float) for values in (vs, y1, steps))
+    if not (len(vs) == len(y1) == len(steps)) or len(vs) < 5:
+        raise MeasurementError("step fit needs at least five matched cycles")
+    if not np.all(np.isfinite(np.concatenate([vs, y1, steps]))):
+        raise MeasurementError("step fit given a value that is not finite")
+    for bit in (1, -1):
+        if np.count_nonzero(np.sign(vs) == bit) < 2:
+            raise MeasurementError("step fit needs each bit at least twice")
+    if np.ptp(y1) < 0.05:
+        raise MeasurementError("step fit needs y1 to vary by 0.05 FS or more to find the hold")
+    matrix = np.column_stack([vs > 0, vs < 0, y1]).astype(float)
+    solution, *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    residual = steps - matrix @ solution
+    return {"high": float(solution[0]), "low": float(solution[1]), "hold": 1.0 + solution[2],
+            "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
 def fit_second(y1, vs, y2, steps):
     """Gains of the second integrator: steps = a y1 - b v + (hold - 1) y2 + drift."""
     y1, vs, y2, steps = (np.asarray(values, dtype=float) for values in (y1, vs, y2, steps))
@@ -119,6 +196,16 @@ def fit_second(y1, vs, y2, steps):
     residual = steps - matrix @ solution
     return {"gain_y1": solution[0], "gain_ref": solution[1], "hold": 1.0 + solution[2], "drift": solution[3],
             "residual_rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def inside_clamp(values, level, label, margin=CLAMP_MARGIN):
+    """Raise if a fitted state comes within the margin of its clamp, where
+    the integrator is no longer linear."""
+    values = np.asarray(values, dtype=float)
+    worst = int(np.argmax(np.abs(values)))
+    if abs(values[worst]) > level - margin:
+        raise MeasurementError(f"{label} reaches {values[worst]:+.3f} FS in fitted cycle {worst}, within "
+                               f"{margin:g} FS of its {level:.3f} FS clamp, so the fit would hold clamped steps")
 
 
 def slew_rate(table, name, windows, spacing=5e-9, guard=5e-9):
@@ -184,38 +271,50 @@ def assemble(bench, header, netlist, fills):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def integrators(header, netlist, folder, period=PERIOD):
-    """Charge fits, slew, settling and clamp levels from one transient."""
-    fitted = schedule()
-    steps = fitted + clamp_schedule()
-    sources, stop = stimulus(steps, period)
+def integrators(header, netlist, folder, period=PERIOD, dc=None):
+    """Charge fits, slew, settling and clamp levels from one transient.
+
+    With dc set, the first integrator is stepped at that input alone and its
+    step for each bit is fitted in place of the cubic."""
+    fitted = schedule() if dc is None else dc_schedule(dc)
+    sources, stop = stimulus(fitted + clamp_schedule(), period)
     text = assemble("integrators.sp", header, netlist,
                     {"STIMULUS": sources, "RUN": f"tran 10n {stop:.6e}"})
     run(text, folder, "integrators")
-    table = read_table(Path(folder) / "integrators.txt")
+    return integrator_figures(read_table(Path(folder) / "integrators.txt"), fitted, period, dc is not None)
 
-    count = len(steps) + 1
+
+def integrator_figures(table, fitted, period=PERIOD, single_input=False):
+    """Fits and waveform figures of a run of the fitted steps and the clamp steps."""
+    count = len(fitted) + len(clamp_schedule()) + 1
     y1 = states(table, "y1", FIRST_CYCLE, count, period)
     y2 = states(table, "y2", FIRST_CYCLE, count, period)
-    xs = np.array([x for x, _ in fitted])
-    vs = np.array([v for _, v in fitted])
-    used = len(fitted)
-    first = fit_first(xs, vs, y1[:used], np.diff(y1)[:used])
-    second = fit_second(y1[:used], vs, y2[:used], np.diff(y2)[:used])
+    clip1, clip2 = plateau(y1, "y1"), plateau(y2, "y2")
+
+    # fitted cycles, each with its state before and after
+    used = fitted_cycles(fitted)
+    xs = np.array([fitted[index][0] for index in used])
+    vs = np.array([fitted[index][1] for index in used])
+    reached = np.union1d(used, used + 1)
+    inside_clamp(y1[reached], clip1, "y1")
+    inside_clamp(y2[reached], clip2, "y2")
+    step1, step2 = y1[used + 1] - y1[used], y2[used + 1] - y2[used]
+    first = fit_steps(vs, y1[used], step1) if single_input else fit_first(xs, vs, y1[used], step1)
+    second = fit_second(y1[used], vs, y2[used], step2)
 
     # integrating phases of the fitted cycles, where the outputs move
-    phase2 = [((cycle + 0.5) * period, (cycle + 1.0) * period) for cycle in range(FIRST_CYCLE, FIRST_CYCLE + used)]
-    large = [start for (start, _), step in zip(phase2, np.diff(y2)[:used]) if abs(step) > 0.15]
+    phase2 = [((FIRST_CYCLE + index + 0.5) * period, (FIRST_CYCLE + index + 1.0) * period) for index in used]
+    large = [start for (start, _), step in zip(phase2, step2) if abs(step) > 0.15]
     return {
         "first": first,
         "second": second,
         "slew1": slew_rate(table, "y1", phase2),
         "slew2": slew_rate(table, "y2", phase2),
         "tau2_ns": settling_constant(table, "y2", large),
-        "clip1": plateau(y1, "y1"),
-        "clip2": plateau(y2, "y2"),
-        "y1_range": float(np.abs(y1[:used]).max()),
-        "y2_range": float(np.abs(y2[:used]).max()),
+        "clip1": clip1,
+        "clip2": clip2,
+        "y1_range": float(np.abs(y1[reached]).max()),
+        "y2_range": float(np.abs(y2[reached]).max()),
     }
 
 
@@ -369,33 +468,53 @@ def noise(header, netlist, folder, temp_c):
 # One corner
 # ------------------------------------------------------------------------------
 
-def corner(header, netlist, folder, vdd, temp_c, period=PERIOD):
-    """Model settings of one corner, and the figures that they came from."""
-    blocks = integrators(header, netlist, folder, period)
+def corner(header, netlist, folder, vdd, temp_c, period=PERIOD, dc=None):
+    """Model settings of one corner, and the figures that they came from.
+
+    With dc set, only what a run at that input needs is characterised."""
+    blocks = integrators(header, netlist, folder, period, dc)
     decision = comparator(header, netlist, folder, vdd, period)
     sampling = noise(header, netlist, folder, temp_c)
     first, second = blocks["first"], blocks["second"]
+
     # FS is 1 V differential, so volts and FS units are the same numbers
-    settings = {f"high{k}": first["high"][k] for k in range(4)}
-    settings.update({f"low{k}": first["low"][k] for k in range(4)})
+    if dc is None:
+        settings = {f"high{k}": first["high"][k] for k in range(4)}
+        settings.update({f"low{k}": first["low"][k] for k in range(4)})
+        record = {
+            "int1_gain": 0.5 * (first["high"][1] + first["low"][1]),
+            "int1_reference": 0.5 * (first["low"][0] - first["high"][0]),
+            "int1_offset_fs": 0.5 * (first["low"][0] + first["high"][0]),
+            "int1_square": 0.5 * (first["high"][2] + first["low"][2]),
+            "int1_cube": 0.5 * (first["high"][3] + first["low"][3]),
+        }
+    else:
+        # Cs1 samples the input and the reference alike, so the input gain
+        # that carries the sample noise is taken equal to the reference gain
+        gain = 0.5 * (first["low"] - first["high"])
+        settings = {"high0": first["high"] - gain * dc, "high1": gain, "high2": 0.0, "high3": 0.0,
+                    "low0": first["low"] - gain * dc, "low1": gain, "low2": 0.0, "low3": 0.0}
+        record = {
+            "int1_step_high_fs": first["high"],
+            "int1_step_low_fs": first["low"],
+            "int1_reference": gain,
+            "int1_offset_fs": 0.5 * (first["low"] + first["high"]) - gain * dc,
+        }
     settings.update(
         hold1=first["hold"], clip1=blocks["clip1"],
         gain2_y1=second["gain_y1"], gain2_ref=second["gain_ref"], hold2=second["hold"], drift2=second["drift"],
         clip2=blocks["clip2"], tau2_ns=blocks["tau2_ns"], slew2=blocks["slew2"], phase_ns=period / 2 * 1e9 - 5.0,
         noise_fs=sampling["noise_v"], offset_fs=-decision["offset_v"], hysteresis=decision["hysteresis_v"],
         test_level=0.375, reset_bit=0, seed=1)
-    record = {
-        "int1_gain": 0.5 * (first["high"][1] + first["low"][1]),
-        "int1_reference": 0.5 * (first["low"][0] - first["high"][0]),
-        "int1_offset_fs": 0.5 * (first["low"][0] + first["high"][0]),
-        "int1_square": 0.5 * (first["high"][2] + first["low"][2]),
-        "int1_cube": 0.5 * (first["high"][3] + first["low"][3]),
+    record.update({
         "int1_hold": first["hold"],
         "int1_fit_residual_fs": first["residual_rms"],
         "int2_gain_y1": second["gain_y1"],
         "int2_gain_ref": second["gain_ref"],
         "int2_hold": second["hold"],
         "int2_fit_residual_fs": second["residual_rms"],
+        "y1_fitted_peak_fs": blocks["y1_range"],
+        "y2_fitted_peak_fs": blocks["y2_range"],
         "y1_clamp_fs": blocks["clip1"],
         "y2_clamp_fs": blocks["clip2"],
         "y1_slew_v_per_ns": blocks["slew1"],
@@ -407,5 +526,5 @@ def corner(header, netlist, folder, vdd, temp_c, period=PERIOD):
         "opamp_noise_uv_estimate": 1e6 * sampling["opamp_v"],
         "ota1_gain_db": 20 * np.log10(sampling["ota1_gain"]),
         "ota1_unity_mhz": 1e-6 * sampling["ota1_unity_hz"],
-    }
+    })
     return settings, record

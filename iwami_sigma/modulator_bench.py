@@ -134,7 +134,8 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         vin_fs = float(os.environ["SIGNOFF_VIN_FS"]) if "SIGNOFF_VIN_FS" in os.environ else None
-        settings, values = characterise.corner(header, netlist, folder, vdd, temp)
+        # a DC run's model needs the first integrator's steps at its own input alone
+        settings, values = characterise.corner(header, netlist, folder, vdd, temp, dc=vin_fs)
         (folder / "model_settings.json").write_text(json.dumps(settings, indent=1, default=float) + "\n")
         if vin_fs is None:
             values.update(sweep(folder, settings))

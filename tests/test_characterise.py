@@ -13,18 +13,50 @@ from iwami_sigma import characterise as c
 # Schedule and stimulus
 # ------------------------------------------------------------------------------
 
-def test_schedule_holds_every_condition_from_a_cleared_integrator():
+def groups_of(order):
+    """Runs of steps between cleared cycles."""
+    runs, current = [], []
+    for step in order:
+        if step is None:
+            if current:
+                runs.append(current)
+            current = []
+        else:
+            current.append(step)
+    return runs + ([current] if current else [])
+
+
+def test_schedule_holds_each_input_through_its_group():
     order = c.schedule()
-    assert sorted(order) == sorted([(x, v) for x in c.INPUTS for v in (1, -1)] * 2)
-    firsts = set()
-    y1 = y2 = 0.0
-    for index, (x, v) in enumerate(order):
-        if index % 2 == 0:
-            assert y1 == pytest.approx(0.0, abs=1e-12)
-            firsts.add((x, v))
-        y1, y2 = y1 + (x - v) / 4, y2 + y1 / 2 - v / 4
-        assert abs(y1) < 0.5 and abs(y2) < 0.75
-    assert firsts == {(x, v) for x in c.INPUTS for v in (1, -1)}
+    runs = groups_of(order)
+    assert [run[0][0] for run in runs] == list(c.INPUTS)
+    for run in runs:
+        assert len(run) == c.GROUP_STEPS + 1
+        assert len({x for x, _ in run}) == 1
+        assert {v for _, v in run[1:]} == {1, -1}
+        # inside the lowest clamp level characterised (y2 at ss_hot, 1.39 FS)
+        # less the fit's margin, from any start that a clear leaves
+        for start in (0.0, c.CLEAR_RESIDUE, -c.CLEAR_RESIDUE):
+            y1 = y2 = start
+            for x, v in run:
+                y1, y2 = y1 + (x - v) / 4, y2 + y1 / 2 - v / 4
+                assert max(abs(y1), abs(y2)) < 1.39 - c.CLAMP_MARGIN
+    # one cleared cycle between groups
+    assert "None, None" not in repr(order)
+    assert order.count(None) == len(c.INPUTS) - 1
+
+
+def test_fitted_cycles_leave_out_the_first_step_after_a_clear():
+    steps = [(0.1, 1), (0.1, -1), None, (0.2, 1), (0.2, -1), (0.2, 1)]
+    assert list(c.fitted_cycles(steps)) == [1, 4, 5]
+
+
+def test_dc_schedule_holds_one_input_with_both_bits():
+    order = c.dc_schedule(-0.5)
+    assert None not in order
+    assert {x for x, _ in order} == {-0.5}
+    assert min(sum(1 for _, v in order[1:] if v == bit) for bit in (1, -1)) >= 2
+    assert len(order) == c.DC_GROUP_STEPS + 1
 
 
 def pwl_points(line):
@@ -37,23 +69,40 @@ def level_at(points, time):
     return float(np.interp(time, times, values))
 
 
-def test_stimulus_places_input_before_bit_and_resets_once():
+def test_stimulus_places_input_before_bit_and_clears_after_the_read():
     period = c.PERIOD
-    text, stop = c.stimulus([(0.5, 1), None, (-0.5, -1)], period)
+    text, stop = c.stimulus([(0.5, 1), None, (-0.5, -1), (-0.5, 1)], period)
     reset, xin, bit = (pwl_points(line) for line in text.splitlines())
     first = c.FIRST_CYCLE
-    # input of each cycle is steady through its sampling phase
+    # input of each cycle is steady through its sampling phase, and moves to
+    # the next group's only in the cleared cycle's integrating phase
     assert level_at(xin, (first + 0.2) * period) == pytest.approx(0.5)
-    assert level_at(xin, (first + 2.2) * period) == pytest.approx(-0.5)
-    # bit of each cycle is steady through its integrating phase
+    assert level_at(xin, (first + 1.2) * period) == pytest.approx(0.5)
+    assert level_at(xin, (first + 1.7) * period) == pytest.approx(0.5)
+    assert level_at(xin, (first + 1.8) * period) == pytest.approx(-0.5)
+    assert level_at(xin, (first + 3.2) * period) == pytest.approx(-0.5)
+    # bit of each cycle is steady through its integrating phase, and the
+    # cleared cycle's follows the sign of its input
     assert level_at(bit, (first + 0.7) * period) == pytest.approx(1)
+    assert level_at(bit, (first + 1.7) * period) == pytest.approx(1)
     assert level_at(bit, (first + 2.7) * period) == pytest.approx(0)
-    # released in the reset cycle's sampling phase, held low through the next
+    assert level_at(bit, (first + 3.7) * period) == pytest.approx(1)
+    # released in the first cycle's sampling phase
     assert level_at(reset, (c.RELEASE_CYCLE + 0.1) * period) == pytest.approx(0)
-    assert level_at(reset, (c.RELEASE_CYCLE + 0.5) * period) == pytest.approx(1)
-    assert level_at(reset, (first + 1.7) * period) == pytest.approx(0)
-    assert level_at(reset, (first + 2.5) * period) == pytest.approx(1)
-    assert stop == pytest.approx((first + 4) * period)
+    assert level_at(reset, (c.RELEASE_CYCLE + 0.3) * period) == pytest.approx(1)
+    # cleared just after the state of the cleared cycle is read
+    assert level_at(reset, (first + 1.45) * period) == pytest.approx(1)
+    assert level_at(reset, (first + 1.5) * period) == pytest.approx(0)
+    assert level_at(reset, (first + 2.2) * period) == pytest.approx(0)
+    assert level_at(reset, (first + 2.3) * period) == pytest.approx(1)
+    assert stop == pytest.approx((first + 5) * period)
+
+
+def test_stimulus_refuses_no_step_or_a_double_clear():
+    with pytest.raises(MeasurementError):
+        c.stimulus([None])
+    with pytest.raises(MeasurementError):
+        c.stimulus([(0.5, 1), None, None, (0.5, -1)])
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +114,7 @@ def first_steps(xs, vs, y1, cube=0.0, square=0.0, gain=0.25, reference=0.25, lea
 
 
 def first_data():
-    order = c.schedule()
+    order = [step for step in c.schedule() if step is not None]
     xs = np.array([x for x, _ in order])
     vs = np.array([v for _, v in order])
     y1 = np.linspace(-0.3, 0.3, len(xs))
@@ -124,6 +173,101 @@ def test_fit_second_finds_gains():
     assert fit["drift"] == pytest.approx(2e-4)
     fit = c.fit_second(y1, vs, y2, 0.25 * y1 - 0.5 * vs)
     assert (fit["gain_y1"], fit["gain_ref"]) == pytest.approx((0.25, 0.5))
+
+
+def test_fit_steps_finds_each_bit_and_the_hold():
+    rng = np.random.default_rng(3)
+    vs = np.where(rng.uniform(size=12) > 0.5, 1, -1)
+    vs[:2] = (1, -1)
+    y1 = rng.uniform(-0.6, 0.6, 12)
+    steps = np.where(vs > 0, -0.1245, 0.3731) - 3e-4 * y1
+    fit = c.fit_steps(vs, y1, steps)
+    assert (fit["high"], fit["low"]) == pytest.approx((-0.1245, 0.3731), abs=1e-12)
+    assert fit["hold"] == pytest.approx(0.9997, abs=1e-12)
+    swapped = c.fit_steps(-vs, y1, steps)
+    assert (swapped["high"], swapped["low"]) == pytest.approx((0.3731, -0.1245), abs=1e-12)
+
+
+def test_fit_steps_refuses_one_bit_a_fixed_state_or_bad_data():
+    vs = np.array([1, -1, -1, 1, 1, -1])
+    y1 = np.linspace(-0.3, 0.3, 6)
+    steps = np.where(vs > 0, -0.12, 0.37)
+    with pytest.raises(MeasurementError):
+        c.fit_steps(np.ones(6), y1, steps)
+    with pytest.raises(MeasurementError):
+        c.fit_steps(vs, np.full(6, 0.1), steps)
+    with pytest.raises(MeasurementError):
+        c.fit_steps(vs[:4], y1[:4], steps[:4])
+    with pytest.raises(MeasurementError):
+        c.fit_steps(vs, y1, np.where(vs > 0, np.nan, 0.37))
+
+
+def test_inside_clamp_refuses_a_state_near_either_clamp():
+    c.inside_clamp([0.2, -1.29, 1.29], 1.5, "y2")
+    for values in ([0.2, 1.31], [-1.31, 0.0]):
+        with pytest.raises(MeasurementError, match="within 0.2 FS"):
+            c.inside_clamp(values, 1.5, "y2")
+
+
+# ------------------------------------------------------------------------------
+# Integrator record
+# ------------------------------------------------------------------------------
+
+def loop_record(fitted, offset1=0.0, offset2=0.0, leak1=-3e-4, clip1=1.6, clip2=1.5, tau=15e-9, period=c.PERIOD):
+    """Outputs of ideal integrators with offsets and clamps through a
+    schedule, settling with one time constant in each integrating phase."""
+    steps = list(fitted) + c.clamp_schedule()
+    held = [(0.0, 0.0)]
+    for step in steps:
+        y1, y2 = held[-1]
+        if step is None:
+            held.append((0.0, 0.0))
+            continue
+        x, v = step
+        held.append((float(np.clip(y1 + 0.25 * (x - v) + leak1 * y1 + offset1, -clip1, clip1)),
+                     float(np.clip(y2 + 0.5 * y1 - 0.25 * v + offset2, -clip2, clip2))))
+    times = np.arange(0, (c.FIRST_CYCLE + len(steps) + 1) * period, 0.5e-9)
+    cycle = np.floor(times / period).astype(int) - c.FIRST_CYCLE
+    into = times / period - np.floor(times / period)
+    columns = {"time": times}
+    for column, name in enumerate(("y1", "y2")):
+        values = np.zeros_like(times)
+        for index in range(len(steps)):
+            start, end = held[index][column], held[index + 1][column]
+            here = cycle == index
+            moving = np.clip((into[here] - 0.5) * period, 0, None)
+            values[here] = start + (end - start) * (1 - np.exp(-moving / tau)) * (into[here] >= 0.5)
+        values[cycle >= len(steps)] = held[-1][column]
+        columns[name] = values
+    return columns
+
+
+def test_integrator_figures_read_a_known_loop():
+    fitted = c.schedule()
+    figures = c.integrator_figures(loop_record(fitted, offset1=0.004, offset2=-0.002), fitted)
+    first, second = figures["first"], figures["second"]
+    assert first["high"][:2] == pytest.approx([-0.25 + 0.004, 0.25], abs=1e-6)
+    assert first["low"][:2] == pytest.approx([0.25 + 0.004, 0.25], abs=1e-6)
+    assert first["hold"] == pytest.approx(1 - 3e-4, abs=1e-6)
+    assert (second["gain_y1"], second["gain_ref"], second["drift"]) == pytest.approx((0.5, 0.25, -0.002), abs=1e-6)
+    assert (figures["clip1"], figures["clip2"]) == pytest.approx((1.6, 1.5))
+    assert figures["tau2_ns"] == pytest.approx(15, rel=0.02)
+
+
+def test_integrator_figures_read_one_input():
+    fitted = c.dc_schedule(0.5)
+    figures = c.integrator_figures(loop_record(fitted, leak1=-3e-4), fitted, single_input=True)
+    assert (figures["first"]["high"], figures["first"]["low"]) == pytest.approx((-0.125, 0.375), abs=1e-6)
+
+
+def test_integrator_figures_refuse_states_near_a_clamp():
+    # without the clears, an offset of 0.006 FS a cycle integrates once into
+    # y1 and twice into y2, which then rests on its clamp
+    fitted = [step for step in c.schedule() if step is not None]
+    with pytest.raises(MeasurementError, match="y2 reaches .* within 0.2 FS"):
+        c.integrator_figures(loop_record(fitted, offset1=0.006), fitted)
+    fitted = c.schedule()
+    c.integrator_figures(loop_record(fitted, offset1=0.006), fitted)
 
 
 # ------------------------------------------------------------------------------
