@@ -22,11 +22,14 @@ MODEL_SOURCE := model/modulator_model.sv model/model_bench.sv rtl/test_sequencer
 
 model: $(MODEL)
 
+# The C++ is built at -O2 in place of Verilator's default -Os, which took
+# a quarter more instructions a cycle.
 $(MODEL): $(MODEL_SOURCE)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o build/model/model_bench.vvp $(MODEL_SOURCE)
 	rm -rf build/model/obj
 	verilator --binary --timing -Wall -Wno-DECLFILENAME -j 1 --top-module model_bench \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" \
 		-Mdir build/model/obj -o model_bench $(MODEL_SOURCE) > build/model/verilator.log 2>&1 \
 		|| { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/model_bench $@

@@ -39,27 +39,69 @@ def plusargs(values):
 
 def run(folder, name, values, binary=BINARY):
     """Bits of one model run, one a cycle, read halfway through each cycle."""
-    binary, folder = Path(binary), Path(folder).resolve()
-    if not binary.is_file():
-        raise MeasurementError(f"{binary}: no compiled model (build it with make model)")
     cycles = int(values.get("cycles", FIRST_COUNTED_CYCLE + COUNTED_CYCLES))
-    path = folder / f"{name}.bits"
-    path.unlink(missing_ok=True)
-    done = subprocess.run([str(binary), *plusargs(values), f"+out={path}"], cwd=folder,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise MeasurementError(f"model run {name} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    path = simulate(folder, name, plusargs(values), binary)
     return read_bits(path, cycles)
 
 
+def run_records(folder, name, values, records, binary=BINARY):
+    """Bits of several records in one model run, one row a record.
+
+    Each record is an (amplitude in FS, seed) pair and starts from reset with
+    the settings in values, whose own amplitude and seed it replaces."""
+    records = list(records)
+    if not records:
+        raise MeasurementError(f"model run {name} has no records")
+    lines = []
+    for amplitude, seed in records:
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 0 <= seed < 2 ** 31:
+            raise MeasurementError(f"model run {name}: seed {seed!r} is not a whole number from 0 to 2^31 - 1")
+        amplitude = float(amplitude)
+        if not math.isfinite(amplitude):
+            raise MeasurementError(f"model run {name}: amplitude {amplitude} is not a number")
+        lines.append(f"{amplitude:.9g} {int(seed)}\n")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    listing = folder / f"{name}.records"
+    listing.write_text("".join(lines))
+
+    cycles = int(values.get("cycles", FIRST_COUNTED_CYCLE + COUNTED_CYCLES))
+    common = {key: value for key, value in values.items() if key not in ("amplitude", "seed")}
+    path = simulate(folder, name, [*plusargs(common), f"+records={listing}"], binary)
+    return read_records(path, cycles, len(records))
+
+
+def simulate(folder, name, arguments, binary):
+    binary, folder = Path(binary), Path(folder).resolve()
+    if not binary.is_file():
+        raise MeasurementError(f"{binary}: no compiled model (build it with make model)")
+    path = folder / f"{name}.bits"
+    path.unlink(missing_ok=True)
+    done = subprocess.run([str(binary), *arguments, f"+out={path}"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise MeasurementError(f"model run {name} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    return path
+
+
 def read_bits(path, cycles):
+    return read_records(path, cycles, 1)[0]
+
+
+def read_records(path, cycles, count):
+    """Rows of bits, one line of the file a record."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: the model wrote no bits")
-    text = path.read_text().strip()
-    if len(text) != cycles or set(text) - {"0", "1"}:
-        raise MeasurementError(f"{path}: {len(text)} characters, not {cycles} bits of 0 and 1")
-    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+    lines = path.read_bytes().split()
+    if len(lines) != count:
+        raise MeasurementError(f"{path}: {len(lines)} records, not {count}")
+    for number, line in enumerate(lines, start=1):
+        if len(line) != cycles:
+            raise MeasurementError(f"{path}: record {number} holds {len(line)} characters, not {cycles} bits")
+    bits = np.frombuffer(b"".join(lines), dtype=np.uint8).reshape(count, cycles) - ord("0")
+    if np.any(bits > 1):
+        raise MeasurementError(f"{path}: a record holds a character other than 0 and 1")
+    return bits
 
 
 def read_settings(path):

@@ -12,7 +12,7 @@ import numpy as np
 from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, RESET_RELEASE_CYCLE, MeasurementError, characterise, model
 from .bitstream import bits, density, ideal_loop, mean_fs
 from .deck import check_single_definitions, defined_cells, drop_cells, expand, link_cosim, run
-from .spectrum import bitstream_sndr, peak
+from .spectrum import SPREAD, averaged_bitstream_sndr, peak
 from .testmode import CYCLES as TEST_CYCLES, LENGTH, WINDOWS
 from .waveform import read_table, sample
 
@@ -21,10 +21,13 @@ CYCLES = FIRST_COUNTED_CYCLE + COUNTED_CYCLES
 VECTORS = ["bs", "xmod.y1p", "xmod.y1n", "xmod.y2p", "xmod.y2n"]
 
 # SNDR sweep of the model: the tone lies below 6.6 kHz, so that its third
-# harmonic falls in the 20 kHz band
+# harmonic falls in the 20 kHz band. One record's SNDR moves by tenths of a
+# decibel with its noise seed, so each amplitude averages the powers of
+# eight seeds, and the peak is read from that curve.
 AMPLITUDES_DBFS = (-20, -15, -10, -8, -6, -5, -4, -3.5, -3, -2.5, -2, -1.5, -1)
 TONE_HZ = 4.9e3
 RECORD_CYCLES = 2 ** 17
+SEEDS = tuple(range(1, 9))
 
 CONTROL = """
 * ------------------------------------------------------------------------------
@@ -100,17 +103,20 @@ def figures(table, vin_fs, vdd):
 
 
 def sweep(folder, settings):
-    """SNDR of the model at each amplitude, and the peak over them."""
+    """Seed-averaged SNDR of the model at each amplitude, and the peak over them, from one model run."""
+    records = [(10 ** (amplitude / 20), seed) for amplitude in AMPLITUDES_DBFS for seed in SEEDS]
+    run_settings = dict(settings, cycles=RECORD_CYCLES, release=2, frequency_hz=TONE_HZ)
+    streams = model.run_records(folder, "model_sweep", run_settings, records)
     results = []
-    for amplitude in AMPLITUDES_DBFS:
-        run_settings = dict(settings, cycles=RECORD_CYCLES, release=2, amplitude=10 ** (amplitude / 20),
-                            frequency_hz=TONE_HZ)
-        stream = model.run(folder, f"model_{amplitude:+.1f}dbfs", run_settings)
-        results.append((amplitude, bitstream_sndr(stream, TONE_HZ)))
-    lines = ["amplitude_dbfs,sndr_db,hd3_dbc"]
+    for index, amplitude in enumerate(AMPLITUDES_DBFS):
+        rows = streams[index * len(SEEDS):(index + 1) * len(SEEDS)]
+        results.append((amplitude, averaged_bitstream_sndr(rows, TONE_HZ)))
+
+    lines = [",".join(["amplitude_dbfs", "sndr_db", "hd3_dbc", *SPREAD])]
     for amplitude, values in results:
         hd3 = "" if values["hd3_dbc"] is None else f"{values['hd3_dbc']:.3f}"
-        lines.append(f"{amplitude:g},{values['sndr_db']:.3f},{hd3}")
+        spread = [f"{values[name]:.3f}" for name in SPREAD]
+        lines.append(",".join([f"{amplitude:g}", f"{values['sndr_db']:.3f}", hd3, *spread]))
     (Path(folder) / "sweep.csv").write_text("\n".join(lines) + "\n")
     return peak(results)
 

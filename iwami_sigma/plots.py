@@ -17,9 +17,9 @@ import numpy as np
 from scipy.signal.windows import blackmanharris
 
 from . import PERIOD, MeasurementError, model
-from .modulator_bench import RECORD_CYCLES, TONE_HZ
+from .modulator_bench import RECORD_CYCLES, SEEDS, TONE_HZ
 from .settling import held_steps, time_steps
-from .spectrum import BAND, RATE, bitstream_sndr, decimate, power_spectrum
+from .spectrum import BAND, RATE, SPREAD, averaged_bitstream_sndr, decimate, power_spectrum
 from .waveform import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +28,7 @@ LIMITS = ROOT / "signoff" / "iwami_sigma.limits.toml"
 LAYOUT = ROOT / "build" / "layout"
 PLOTS = ("sndr_sweep", "spectrum", "dc_error", "settling", "ron", "layout")
 
-SWEEP_HEADER = ["amplitude_dbfs", "sndr_db", "hd3_dbc"]
+SWEEP_HEADER = ["amplitude_dbfs", "sndr_db", "hd3_dbc", *SPREAD]
 DC_ROWS = ("dc_mean", "dc_mean_typical")
 SPECTRUM_CORNER = "tt"
 RON_LEVELS = 17
@@ -111,7 +111,8 @@ def bench_run(spec, bench, corner):
 # ------------------------------------------------------------------------------
 
 def read_sweep(path):
-    """Amplitude (dBFS), SNDR (dB) and third harmonic (dBc, nan where out of band) of each model run."""
+    """Amplitude (dBFS), seed-averaged SNDR (dB), third harmonic (dBc, nan where out of band) and the
+    least, greatest and standard deviation of the single seeds' SNDR (dB) at each amplitude of the sweep."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such sweep")
@@ -127,8 +128,11 @@ def read_sweep(path):
             row = [float(word) if word else math.nan for word in words]
         except ValueError:
             raise MeasurementError(f"{path}:{number}: '{line}' is not numbers") from None
-        if not all(math.isfinite(value) for value in row[:2]) or (words[2] and not math.isfinite(row[2])):
+        if not all(math.isfinite(value) for value in row[:2] + row[3:]) or (words[2] and not math.isfinite(row[2])):
             raise MeasurementError(f"{path}:{number}: '{line}' holds a value that is not finite")
+        # the ratio of mean powers lies between the single seeds' ratios, to the file's rounding
+        if not row[3] - 0.001 <= row[1] <= row[4] + 0.001 or row[5] < 0:
+            raise MeasurementError(f"{path}:{number}: '{line}' has its SNDR outside its seeds' spread")
         if row[0] > 0:
             raise MeasurementError(f"{path}:{number}: amplitude {row[0]:g} dBFS lies above full scale")
         rows.append(row)
@@ -291,24 +295,25 @@ def coherent_scale(count):
 
 
 def model_spectrum(folder, sweep, settings, tolerance_db=0.01):
-    """Decimated spectrum (Hz, dBFS) of the model at the sweep's peak, and that run's SNDR figures.
+    """Decimated spectrum (Hz, dBFS) of the model at the sweep's peak, the mean over its seeds, and its SNDR figures.
 
-    The run repeats the sweep's own run at that amplitude, so its SNDR must
-    match the sweep's, else the model has changed since the signoff run."""
+    The run repeats the sweep's own records at that amplitude, so its SNDR
+    must match the sweep's, else the model has changed since the signoff run."""
     amplitude = peak_amplitude(sweep)
     expected = float(sweep[sweep[:, 0] == amplitude, 1][0])
     with tempfile.TemporaryDirectory() as scratch:
-        run_settings = dict(settings, cycles=RECORD_CYCLES, release=2, amplitude=10 ** (amplitude / 20),
-                            frequency_hz=TONE_HZ)
-        stream = model.run(scratch, "spectrum", run_settings)
-    values = bitstream_sndr(stream, TONE_HZ)
+        run_settings = dict(settings, cycles=RECORD_CYCLES, release=2, frequency_hz=TONE_HZ)
+        records = [(10 ** (amplitude / 20), seed) for seed in SEEDS]
+        streams = model.run_records(scratch, "spectrum", run_settings, records)
+    values = averaged_bitstream_sndr(streams, TONE_HZ)
     if abs(values["sndr_db"] - expected) > tolerance_db:
         raise MeasurementError(f"the model gives {values['sndr_db']:.2f} dB at {amplitude:g} dBFS against "
                                f"{expected:.2f} dB in the sweep, so it has changed since the run")
-    samples = decimate(stream)
-    power = power_spectrum(samples) * coherent_scale(samples.size)
-    frequency = np.arange(power.size) * RATE / samples.size
-    return frequency, 10 * np.log10(np.maximum(power, 1e-30)), dict(values, peak_dbfs=amplitude, points=samples.size)
+    samples = np.array([decimate(bits) for bits in streams])
+    points = samples.shape[1]
+    power = power_spectrum(samples).mean(axis=0) * coherent_scale(points)
+    frequency = np.arange(power.size) * RATE / points
+    return frequency, 10 * np.log10(np.maximum(power, 1e-30)), dict(values, peak_dbfs=amplitude, points=points)
 
 
 # ------------------------------------------------------------------------------
@@ -410,9 +415,11 @@ def save(plot, path, source):
 
 
 def draw_sndr_sweep(sweeps, minimum):
-    plot, axis = axes("SNDR against input amplitude (model)", "Input amplitude (dBFS)", "SNDR (dB)")
+    plot, axis = axes("SNDR against input amplitude (model, seeds averaged, range shaded)", "Input amplitude (dBFS)",
+                      "SNDR (dB)")
     for corner, sweep in sweeps.items():
-        axis.plot(sweep[:, 0], sweep[:, 1], marker="o", markersize=3, linewidth=1, label=corner)
+        line, = axis.plot(sweep[:, 0], sweep[:, 1], marker="o", markersize=3, linewidth=1, label=corner)
+        axis.fill_between(sweep[:, 0], sweep[:, 3], sweep[:, 4], color=line.get_color(), alpha=0.15, linewidth=0)
     axis.axhline(minimum, color="black", linestyle="--", linewidth=0.8, label=f"{minimum:g} dB limit")
     axis.legend(fontsize=8)
     return plot
@@ -428,7 +435,7 @@ def draw_spectrum(frequency, level, values):
     axis.set_xlim(frequency[1], frequency[-1])
     axis.set_ylim(-160, 10)
     axis.text(0.02, 0.95, f"{TONE_HZ / 1e3:g} kHz tone, SNDR {values['sndr_db']:.1f} dB in 20 kHz\n"
-              f"sinc3 by 16, {values['points']} points, Blackman-Harris window",
+              f"sinc3 by 16, {values['points']} points, Blackman-Harris window, mean of {values['records']} seeds",
               transform=axis.transAxes, fontsize=7, verticalalignment="top")
     return plot
 

@@ -113,6 +113,12 @@ module modulator_model (
         return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
     endfunction
 
+    // The bench calls this at each release, so every record of a run draws
+    // the sequence of a run of its own with the same seed.
+    function automatic void reseed(input integer value);
+        state = 64'(value);
+    endfunction
+
     // ------------------------------------------------------------------------------
     // Loop
     // ------------------------------------------------------------------------------

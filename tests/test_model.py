@@ -56,6 +56,56 @@ def test_same_seed_same_bits_and_other_seed_other_bits(tmp_path):
     assert not np.array_equal(first, other)
 
 
+# ------------------------------------------------------------------------------
+# Records of one run
+# ------------------------------------------------------------------------------
+
+NOISY = {"cycles": 4096, "release": 2, "frequency_hz": 4.9e3, "noise_fs": 0.01}
+RECORDS = [(0.5, 3), (0.25, 5), (0.5, 3), (0.25, 4)]
+
+
+def test_each_record_matches_a_run_of_its_own(tmp_path):
+    streams = model.run_records(tmp_path, "records", NOISY, RECORDS)
+    assert streams.shape == (4, 4096)
+    for row, (amplitude, seed) in zip(streams, RECORDS):
+        alone = model.run(tmp_path, "alone", dict(NOISY, amplitude=amplitude, seed=seed))
+        assert np.array_equal(row, alone)
+    assert np.array_equal(streams[0], streams[2])
+    assert not np.array_equal(streams[1], streams[3])
+
+
+def test_icarus_gives_the_bits_of_verilator(tmp_path):
+    image = model.BINARY.with_name("model_bench.vvp")
+    streams = model.run_records(tmp_path, "verilator", NOISY, RECORDS[:2])
+    assert np.array_equal(model.run_records(tmp_path, "icarus", NOISY, RECORDS[:2], binary=image), streams)
+    settings = {"cycles": 304, "release": 16, "test": 1, "hold1": 0.9995, "noise_fs": 0.002, "seed": 9}
+    assert np.array_equal(model.run(tmp_path, "icarus_test", settings, binary=image),
+                          model.run(tmp_path, "verilator_test", settings))
+
+
+def test_records_refuse_bad_amplitudes_or_seeds(tmp_path):
+    for records in ([], [(0.5, -1)], [(0.5, 2 ** 31)], [(0.5, 1.5)], [(0.5, True)], [(float("nan"), 1)]):
+        with pytest.raises(MeasurementError):
+            model.run_records(tmp_path, "bad", NOISY, records)
+
+
+def test_garbled_record_list_stops_the_model(tmp_path):
+    listing = tmp_path / "garbled.records"
+    listing.write_text("0.5 1\nhalf 2\n")
+    with pytest.raises(MeasurementError):
+        model.simulate(tmp_path, "garbled", ["+cycles=64", f"+records={listing}"], model.BINARY)
+
+
+def test_read_records_refuses_a_wrong_count_or_length(tmp_path):
+    path = tmp_path / "records.bits"
+    path.write_text("0101\n1100\n")
+    assert model.read_records(path, 4, 2).tolist() == [[0, 1, 0, 1], [1, 1, 0, 0]]
+    for text, count in (("0101\n1100\n", 3), ("0101\n110\n", 2), ("0101\n11/0\n", 2), ("", 1)):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            model.read_records(path, 4, count)
+
+
 def test_refuses_unknown_or_bad_settings(tmp_path):
     with pytest.raises(MeasurementError):
         model.plusargs({"gain": 1.0})

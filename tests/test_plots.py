@@ -13,11 +13,11 @@ from iwami_sigma.plots import (coherent_scale, dc_errors, main, peak_amplitude, 
                                read_sweep, render_layout, spec_folder, write_sources)
 from iwami_sigma.spectrum import power_spectrum
 
-SWEEP = """amplitude_dbfs,sndr_db,hd3_dbc
--3,68.2,-73.1
--20,57.7,-77.1
--6,70.6,-82.9
--1,60.1,
+HEADER = "amplitude_dbfs,sndr_db,hd3_dbc,sndr_seed_min_db,sndr_seed_max_db,sndr_seed_std_db\n"
+SWEEP = HEADER + """-3,68.2,-73.1,67.9,68.6,0.21
+-20,57.7,-77.1,57.4,58.3,0.28
+-6,70.6,-82.9,70.1,71.0,0.33
+-1,60.1,,59.9,60.2,0.11
 """
 
 
@@ -32,6 +32,7 @@ def test_sweep_is_read_in_amplitude_order(tmp_path):
     assert sweep[:, 0].tolist() == [-20, -6, -3, -1]
     assert sweep[:, 1].tolist() == [57.7, 70.6, 68.2, 60.1]
     assert math.isnan(sweep[3, 2]) and sweep[0, 2] == -77.1
+    assert sweep[1, 3:].tolist() == [70.1, 71.0, 0.33]
     assert peak_amplitude(sweep) == -6
 
 
@@ -43,14 +44,19 @@ def test_peak_is_the_highest_sndr_in_either_order():
 
 
 @pytest.mark.parametrize("text", [
-    "amplitude,sndr_db,hd3_dbc\n-3,68.2,-73.1\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,68.2\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,sixty,-73.1\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,nan,-73.1\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,68.2,inf\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n3,68.2,-73.1\n-6,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,68.2,-73.1\n-3,70.6,-82.9\n",
-    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,68.2,-73.1\n",
+    HEADER.replace("amplitude_dbfs", "amplitude") + "-3,68.2,-73.1,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    "amplitude_dbfs,sndr_db,hd3_dbc\n-3,68.2,-73.1\n-6,70.6,-82.9\n",
+    HEADER + "-3,68.2,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,sixty,-73.1,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,nan,-73.1,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,inf,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,67.9,,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,68.4,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,67.9,68.1,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,67.9,68.6,-0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "3,68.2,-73.1,67.9,68.6,0.21\n-6,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,67.9,68.6,0.21\n-3,70.6,-82.9,70.1,71.0,0.33\n",
+    HEADER + "-3,68.2,-73.1,67.9,68.6,0.21\n",
     "",
 ])
 def test_garbled_sweep_is_refused(tmp_path, text):
