@@ -262,9 +262,9 @@ def test_integrator_figures_read_one_input():
 
 def test_integrator_figures_refuse_states_near_a_clamp():
     # without the clears, an offset of 0.006 FS a cycle integrates once into
-    # y1 and twice into y2, which then rests on its clamp
+    # y1 and twice into y2, and the states run onto their clamps
     fitted = [step for step in c.schedule() if step is not None]
-    with pytest.raises(MeasurementError, match="y2 reaches .* within 0.2 FS"):
+    with pytest.raises(MeasurementError, match="reaches .* within 0.2 FS"):
         c.integrator_figures(loop_record(fitted, offset1=0.006), fitted)
     fitted = c.schedule()
     c.integrator_figures(loop_record(fitted, offset1=0.006), fitted)
