@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG   := signoff/iwami_sigma.toml
 SEQUENCER := build/rtl/test_sequencer.vvp
 
-.PHONY: all rtl model logic flow stress layout test pytest speed crossings linearity reference plots clean
+.PHONY: all rtl model logic flow stress layout test pytest speed crossings linearity reference tolerance agreement plots clean
 
 # Typical-corner modulator bench
 all: rtl model layout stress
@@ -121,6 +121,34 @@ REFERENCE_RUN ?= build/signoff/iwami_sigma/spec/modulator/tt_vin_fs_0.5
 
 reference: rtl
 	$(PYTHON) -m iwami_sigma.reference --run $(REFERENCE_RUN) --out build/reference
+
+# A whole-circuit simulator setting against a tight reference, by the steps,
+# gains and counts that its runs identify at tt and ss_cold (recorded, not a
+# gate). Each corner's header and netlist come from a modulator sign-off run
+# folder, made once. signoff sim exits non-zero for the rows that need the
+# model, so only a missing netlist fails here. TOLERANCE_SETTING takes the
+# script's options, for example --set xtrtol=7 or --max-step 100n.
+TOLERANCE_RUNS    ?= build/tolerance_runs
+TOLERANCE_SETTING ?=
+TOLERANCE_JOBS    ?= 4
+
+tolerance: rtl layout
+	@for corner in tt ss_cold; do \
+		ls $(TOLERANCE_RUNS)/$$corner/spec/modulator/*/cells.spice > /dev/null 2>&1 || \
+		$(SIGNOFF) sim $(CONFIG) modulator --corner $$corner --at vin_fs=0.5 --samples 0 -j 1 \
+			--out $(TOLERANCE_RUNS)/$$corner > $(TOLERANCE_RUNS)_$$corner.log 2>&1; \
+		ls $(TOLERANCE_RUNS)/$$corner/spec/modulator/*/cells.spice > /dev/null || exit 1; \
+	done
+	$(PYTHON) -m iwami_sigma.tolerance --runs $(TOLERANCE_RUNS) --jobs $(TOLERANCE_JOBS) $(TOLERANCE_SETTING)
+
+# The first integrator's characterised steps at +/-0.5 FS, from the full and
+# the DC characterisation, against the steps that whole-circuit DC runs
+# identify, on the mismatch-free netlist of a typical-corner sign-off run
+# folder (recorded, not a gate)
+AGREEMENT_RUN ?= build/tolerance_runs/tt/spec/modulator/tt_vin_fs_0.5
+
+agreement: rtl model
+	$(PYTHON) -m iwami_sigma.agreement --run $(AGREEMENT_RUN) --out build/agreement
 
 # Datasheet curves from the last sign-off run (recorded, not a gate)
 PLOT_RUNS ?= build/signoff

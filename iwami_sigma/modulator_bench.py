@@ -4,6 +4,7 @@
 
 import json
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -133,6 +134,12 @@ def model_density(folder, settings, vin_fs):
     return density(stream[FIRST_COUNTED_CYCLE:CYCLES])
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -140,17 +147,21 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         vin_fs = float(os.environ["SIGNOFF_VIN_FS"]) if "SIGNOFF_VIN_FS" in os.environ else None
+
         # a DC run's model needs the first integrator's steps at its own input alone
+        start = cpu_seconds()
         settings, values = characterise.corner(header, netlist, folder, vdd, temp, dc=vin_fs)
         (folder / "model_settings.json").write_text(json.dumps(settings, indent=1, default=float) + "\n")
         if vin_fs is None:
             values.update(sweep(folder, settings))
             values.update(test_counts(folder, settings))
+            values["characterisation_cpu_s"] = cpu_seconds() - start
         else:
+            values["model_ones_density"] = model_density(folder, settings, vin_fs)
+            values["characterisation_cpu_s"] = cpu_seconds() - start
             text = deck(header, netlist, vin_fs, folder)
             run(text, folder, "modulator")
             values.update(figures(read_table(folder / "modulator.txt"), vin_fs, vdd))
-            values["model_ones_density"] = model_density(folder, settings, vin_fs)
             values["density_diff"] = abs(values["model_ones_density"] - values["ones_density"])
     except (KeyError, ValueError) as error:
         print(f"modulator: missing or bad setting {error}", file=sys.stderr)
