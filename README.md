@@ -114,6 +114,11 @@ typical-corner sign-off run, `make reference` runs the whole modulator at tt
 with 10 ohm and with 100 ohm and 100 pF on each reference, and `make plots`
 draws the datasheet's curves from a sign-off run. None of them gates CI. `make logic` and `make flow` run
 the sequencer's bench and flow on their own.
+`python3 -m iwami_sigma.steps TABLE DECK --log LOG` shows where a transient's
+step control rejected time points. It reads the accepted points of a wrdata
+table, takes the steps that a rejection shortened, leaves out those that the
+deck's PULSE and PWL corners shortened, and counts them by phase in the clock
+cycle beside the log's rusage figures.
 .ci/run installs the Python packages that the project imports (numpy, scipy
 and pytest) and any missing Debian tools (make, Icarus Verilog, Verilator,
 ngspice, Magic, Netgen, KLayout, Yosys) before it calls `make test`. It
