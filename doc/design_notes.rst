@@ -886,8 +886,9 @@ Three short benches serve.
      - Model settings
    * - benches/integrators.sp
      - Both integrators (the first as its extraction) with the comparator as
-       load, stepped through 28 set pairs of x and v, then driven onto their
-       clamps, 43 cycles
+       load, stepped in seven groups of four cycles at held inputs, each
+       group after a clear, then driven onto their clamps, 51 cycles (26 for
+       a DC run)
      - first-integrator charge and hold, second-integrator gains and hold,
        slew, time constant, clamp levels
    * - benches/comparator_offset.sp
@@ -899,16 +900,27 @@ Three short benches serve.
      - ota1 in its integrating network (.noise and .ac), and one Cs1 unit
      - sample noise (estimate)
 
-Each of the seven inputs from -0.9 FS to +0.9 FS is taken with both bits,
-each time from a cleared first integrator, and followed by the opposite step
-that clears it again. The states are read late in each sampling phase. A
-read at the end of the integrating phase was tried in the analysis of the
-first runs and gave ten times the residual, because the first op-amp is
-still settling from the second integrator's sampling load there. A fit with
-one cubic for both bits was tried first and left 1 mV of residual on runs
-with the earlier schedule. The committed fit keeps one cubic for each bit
-and a linear term in y1, because the settling error of a step depends on x
-and v together.
+Each of the seven inputs from -0.9 FS to +0.9 FS is held through a group of
+four cycles, as the loop sees an in-band input. A single clear cycle comes
+before each group: RST_N falls just after that cycle's state is read and
+rises a quarter period into the group's first cycle, and the input moves to
+the group's level during the clear. The first step of a group is not fitted,
+because the op-amps are still recovering from the reset when its starting
+state is read. The bits of each group are the pattern with both bits among
+the fitted steps that keeps both states smallest from any start within
+0.3 FS of zero, which is what a clear leaves at the slow cold corner. The
+fit refuses a record in which a fitted state comes within 0.2 FS of its
+clamp. A DC run of the modulator bench characterises one group of eight
+fitted steps at its own input, fits one step for each bit with the hold in
+place of the cubics, and takes the input gain that carries the sample noise
+equal to the reference gain, since Cs1 samples both.
+
+The states are read late in each sampling phase. A read at the end of the
+integrating phase gave ten times the residual in the first runs, because the
+first op-amp is still settling from the second integrator's sampling load
+there. The fit keeps one cubic for each bit and a linear term in y1, because
+the settling error of a step depends on x and v together. Section 7.2 gives
+the schedules that were tried.
 
 The sample noise is 4kT/Cs1 (Cs1 read from the netlist's MIM units on the
 bottom-plate nodes, its value from the kit at the corner) and the white
@@ -1019,7 +1031,8 @@ and ``make linearity`` records five tones.
 The integrator bench is most of the characterisation. Alone on the machine
 of section 4 it took 196 CPU s at tt (63,230 Newton iterations, 44 cycles),
 and the whole characterisation with its thirteen model runs about 230 s.
-That is above the 60 s that a corner may take. Five attempts are recorded:
+That is above the 60 s that a corner may take. Five attempts were recorded
+on the earlier schedule of 28 steps in cancelling pairs:
 
 1. Coarser time steps (tran 100n, with and without Gear integration) were
    slower.
@@ -1030,26 +1043,75 @@ That is above the 60 s that a corner may take. Five attempts are recorded:
    whole characterisation to 95 CPU s with other runs on the machine, but
    could not tell the hold term from each bit's linear terms, and the peak
    SNDR at tt fell to 67.05 dB (section 4.1).
-
 4. abstol 1e-10 and vntol 1e-5 alone, with reltol 2e-3 and the default
    charge tolerance, took 54% of the Newton iterations (34,239), with fits
    within 5e-5 of the reltol 5e-4 run and the same peak SNDR. This is
-   committed, on the merged extraction. The whole characterisation of tt
-   with its fourteen model runs then took 108.7 CPU s in ngspice and the
-   model and 1.6 s in Python, on one core that a CI run shared.
+   committed. The whole characterisation of tt with its model runs then
+   took 108.7 CPU s on one core that a CI run shared.
+5. Steps of at most 20 ns and 40 ns in place of 10 ns saved no time, and
+   moved the hold term, the second integrator's time constant and the x^2
+   terms.
 
-5. Steps of at most 20 ns and 40 ns in place of 10 ns, run three at once
-   with the committed bench on the tt deck of an earlier CI run, took 122 s
-   and 115 s against 107 s, so no time was saved; at 20 ns the fitted hold
-   term moved from 0.99975 to 0.99986 and the second integrator's time
-   constant from 18.79 ns to 20.77 ns, and at 40 ns the x^2 terms moved
-   from -6e-5 and -8e-5 to -2.6e-4 and +1.9e-4.
+That schedule also had two faults. Its input alternated from cycle to
+cycle, and an input step in an integrating phase couples into that cycle's
+charge: with the input moved during the integrating phase of only the last
+step of each group, that step alone read 0.2 mV to 0.3 mV high for each
+0.3 FS of input change, and with the alternating input every step read low
+in proportion to x, so the fitted input gain was 1.2% below the reference
+gain (0.2441 against 0.2470 at tt). A held input with the same bits as the
+loop (24 steps at +0.5 FS) gave steps within 1.5e-4 FS of a whole-circuit
+run's and a residual of 21 uV. The pairs also cancelled only the ideal
+steps, so a mismatch sample's offsets integrated open loop over the 28
+steps, and two samples of the seed-11 draw ran y2 onto its clamp.
 
-The bench keeps its 28 steps, and characterisation_time stays in
-signoff/pending. The bench takes 8.9 Newton iterations a time point,
-against 3.8 in the whole-modulator runs, and about 15 in its first 10
-cycles, before any step, as well as in its steps; the cause has not been
-found.
+The schedule of section 7 mends both, and its clears cost cycles. Each
+clear takes one cycle and the first step after it is not fitted. A reset
+pulse of one cycle leaves up to 0.3 FS on both outputs at ss_cold. The
+likely cause, not simulated apart, is the output short of each integrator:
+at 1.6 V its NMOS has about 0.8 V of gate drive and its PMOS, with about
+0.8 V against a threshold near 1.1 V, is off. With the input held through
+the reset, the first step after it read up to 1.6 mV off in sample 110003
+of the seed-11 draw. Starting each group's bits so that states from any such start
+stay inside the linear range, and fitting no step right after a clear, gave
+residuals of 14 uV to 90 uV at tt, ss_cold and in samples 110003 and
+110005. A run of the same schedule with four steps a group at reltol 1e-4,
+abstol 1e-12, vntol 1e-6, chgtol 1e-14, trtol 1 and 0.5 ns steps fitted
+with a residual of 20 uV, and the committed tolerance kept each fitted step
+within 1.1e-4 FS of it.
+
+The cost of a cycle lies at the clock edges. In the committed bench, 28 of
+the about 125 accepted time points of a cycle lie within 8 ns after CLK
+rises and 31 within 8 ns after it falls, where the default charge tolerance
+limits the steps, and about 40 are 10 ns steps between the edges. The
+earlier sources also placed four breakpoints in every cycle, two for the
+input and two for the bit, and now place them only where a level changes.
+Four more attempts were made on the new schedule, each run on the tt
+netlist of a sign-off run folder with other runs on the machine, and
+compared with the tight run above:
+
+6. chgtol 1e-13 took 18% fewer Newton iterations, but moved the second
+   integrator's gain on y1 by 0.24% and its hold from 0.99949 to 0.99772.
+7. trtol 1 (the bench holds no XSPICE device, so it runs at ngspice's
+   default of 7) took 82 s against 47 s on the earlier schedule, and steps
+   of at most 20 ns took 870 Newton iterations a cycle against 820.
+8. Starting from an operating point at full supply with RST_N released in
+   cycle 3, in place of the 2 us supply ramp and the release in cycle 10,
+   took 12% fewer iterations with fits within 2e-4 FS at tt and in sample
+   110003, but at ss_cold moved a fitted step by 1.4e-3 FS, so the op-amps
+   had not settled. A 1 us ramp with the release in cycle 6 moved a step
+   at tt by 4.7e-4 FS.
+9. Three fitted steps a group in place of four took 10% fewer iterations
+   with the steps at +/-0.5 FS within 1e-4 FS of the four-step fits. This
+   is committed. The comparator bench (54 cycles, about 10 s) gave the same
+   decisions with abstol 1e-10 and vntol 1e-5 and saved no time, and with
+   chgtol 1e-13 its latch no longer switched cleanly on the staircase.
+
+The bench now takes 51 cycles and about 41,500 Newton iterations at tt, and
+a DC run's takes 26 cycles and about 21,000. The modulator bench prints
+the CPU time of its characterisation with its model runs as
+characterisation_cpu_s. Section 4.6 gives the figures of the clean-clone
+run, and characterisation_time stays in signoff/pending while a full
+characterisation takes more than 60 s.
 
 7.3 Linearity record
 --------------------

@@ -9,7 +9,12 @@ The architecture was reviewed before design work by readers who had only the
 specification and the architecture. Each finding below was shown with a failing case
 and led to a change of the architecture. A second review added case S1, and
 a review of the first cut, read as netlists, benches and run logs, added Q1
-to Q12. No limit was eased for any of them.
+to Q12. A review of the model, the drawn core and the datasheet, which also
+reran the clean-clone CI, the model over eight noise seeds, three other
+mismatch draws and the whole-circuit deck with seven simulator settings,
+added T1 to T21. No limit was eased for any of them. Cases T6 to T10, T12,
+T13 and T16 to T19 belong to the device-stress and offset work that is not
+done yet, and their rows say so.
 
 2. Findings
 ===========
@@ -230,3 +235,104 @@ signoff/iwami_sigma.toml.
        ff_hot (design notes 3.4).
      - modulator bench; opamp_op bench (row opamp_gain_swing, in
        signoff/pending)
+   * - T1
+     - The clean-clone CI took 254 CPU minutes and 80 minutes on four hardware
+       threads, which is at least 127 minutes on two cores of that machine
+       against CI's limit of 120.
+     - high
+     - Each bench is budgeted first, the characterisations and the rejected
+       time points are cut, and the clean-clone run is measured on two cores.
+     - ``taskset -c 0,1`` clean-clone run in the design notes, section 4.6
+       (ci_cpu_time in signoff/pending)
+   * - T2
+     - Magic wrote the extracted elements in another order in each clone, which
+       moved the fitted charges by 2e-5 and the peak SNDR by 0.5 dB.
+     - medium
+     - The layout scripts sort and renumber the extracted elements.
+     - tests/test_layout.py builds the layouts twice and compares the
+       netlists byte for byte
+   * - T3
+     - Simulator settings were judged by identical bits against a tighter run,
+       which a chaotic loop cannot give, and a DC run cannot fix a cubic in x.
+     - high
+     - A setting is judged by the steps, holds and gains that its runs
+       identify, and by the counts, against a tight reference.
+     - ``make tolerance``, design notes section 4.4; tests/test_tolerance.py
+   * - T4
+     - Every DC run characterised its corner in full for a model that needs
+       only its own input.
+     - medium
+     - A DC run characterises its own input alone (steps for each bit, holds,
+       gains, clamps, comparator). The sndr_peak runs keep the full
+       characterisation.
+     - modulator bench; characterisation_cpu_s printed by each run
+   * - T5
+     - The overload-recovery row asked for with Q1 was not built or listed.
+     - high
+     - Listed in signoff/pending, to be built with the device-stress work.
+     - open (overload_recovery_cycles in signoff/pending)
+   * - T6 to T9
+     - The worst stress events are kicks onto select and RST nodes at reset
+       and test-level edges, and the diode clamp costs ota2 gain at ff_hot.
+     - high
+     - Name each kick's path and size its drivers, retime only where a
+       coincidence is shown, and clamp with a replica-biased reference.
+     - open (gate_stress, gate_node_rails and opamp_gain_swing in
+       signoff/pending)
+   * - T10
+     - y1 first jumps the wrong way when the integrating phase starts.
+     - low
+     - No fix required; a lever for settling margin.
+     - settling bench
+   * - T11
+     - sndr_peak was the largest of 13 single records with one noise seed each,
+       so the peak was biased upwards and moved by up to 0.8 dB between runs.
+     - high
+     - Each amplitude's SNDR comes from the signal and noise powers averaged
+       over eight seeds, and the spread over seeds is printed at the peak.
+     - modulator bench (row sndr_peak, with sndr_peak_seed_min_db,
+       sndr_peak_seed_max_db and sndr_peak_seed_std_db);
+       tests/test_spectrum.py
+   * - T12, T13, T16, T17
+     - opamp_offset and dc_mean_mismatch pass by the draw, since the first
+       integrator's input-referred offset reaches 0.034 FS at 3 sigma.
+     - high
+     - Find the offset's contributors, then size for 3 sigma over 20 or more
+       samples.
+     - open (the offset work; no row yet)
+   * - T14
+     - The integrator bench ran open loop on a fixed schedule, so a mismatch
+       sample's offsets ran y2 onto its clamp and two samples of the seed-11
+       draw stopped.
+     - high
+     - Each group of steps starts from a clear, and the fit refuses a fitted
+       state within 0.2 FS of a clamp.
+     - modulator bench with ``--samples 5 --seed 11`` (design notes section
+       7.4); tests/test_characterise.py
+   * - T15
+     - The CI budget did not close once the new benches were counted.
+     - high
+     - The budget counts every bench, the model runs of each full
+       characterisation and the benches still to come.
+     - design notes section 4.6 (ci_cpu_time in signoff/pending)
+   * - T18, T19
+     - A 25 mV budget per node leaves no margin on a device with two kicked
+       terminals, and integrator2's select nodes carry no estimated wiring.
+     - medium
+     - A per-device target of 1.975 V at ff_hot, and estimated wiring on
+       integrator2's select and RST nodes.
+     - open (gate_stress and gate_node_rails in signoff/pending)
+   * - T20
+     - The settings that the budget counted on fail a criterion that resolves
+       the steps, and the counts cannot tell a good setting from a broken one.
+     - high
+     - The CPU cut comes from the characterisation, the rejected time points
+       and the other benches, never from the whole-circuit tolerance.
+     - ``make tolerance``, design notes section 4.4
+   * - T21
+     - The characterisation read the input gain 1.2% below the reference gain,
+       while the whole circuit's steps gave the reference gain.
+     - medium
+     - The integrator bench holds each input through a group of steps and
+       moves it only during a clear.
+     - ``make agreement``, design notes section 7.4
