@@ -479,10 +479,13 @@ The peak SNDR is taken from the real-number model, with every parameter
 characterised on transistors at the same corner by the modulator bench (the
 first integrator extracted, the other blocks schematics). The model is run
 at 13 amplitudes from -20 dBFS to -1 dBFS with a 4.9 kHz tone, 2^17 cycles
-each, and the SNDR is read after sinc3 decimation by 16 over 20 Hz to
-20 kHz with a 4-term Blackman-Harris window. The figures below come from the
-clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
-(section 7 of the design notes).
+each and eight noise seeds at each amplitude, and the SNDR is read after
+sinc3 decimation by 16 over 20 Hz to 20 kHz with a 4-term Blackman-Harris
+window, from the signal and noise powers averaged over the seeds. The
+figures below come from the full characterisations of a clean-clone run
+of ``signoff run signoff/iwami_sigma.toml`` on two cores that was stopped
+after them (section 4.6 of the design notes). The figures of the other
+rows come from the earlier complete run of section 7.1 there.
 
 .. list-table::
    :header-rows: 1
@@ -494,28 +497,34 @@ clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
      - ff_hot
      - Limit
    * - Peak SNDR, dB
-     - 70.08
-     - 69.52
-     - 69.16
-     - 69.36
+     - 70.22
+     - 69.97
+     - 69.85
+     - 70.04
      - 68 min (74 stretch)
+   * - Single seeds at the peak, standard deviation, dB
+     - 0.17
+     - 0.49
+     - 0.31
+     - 0.16
+     -
    * - Amplitude at the peak, dBFS
      - -5
-     - -6
+     - -5
+     - -5
      - -4
-     - -6
      -
    * - Worst third harmonic, dBc (at -1 dBFS)
-     - -60.6
-     - -60.7
-     - -60.2
+     - -60.5
      - -60.1
+     - -60.6
+     - -60.6
      -
    * - Model ones at +3/8 FS and -3/8 FS in test mode
-     - 89, 41
-     - 89, 40
+     - 88, 40
      - 88, 41
-     - 88, 41
+     - 87, 40
+     - 88, 39
      - 88 and 40, within 4
    * - Sample noise per sample, kT/C and ota1 (estimates), uV rms
      - 182, 179
@@ -524,9 +533,9 @@ clean-clone CI run of ``signoff run signoff/iwami_sigma.toml``
      - 228, 208
      -
 
-The peak moves by about 0.5 dB between runs of the same design, because
-Magic writes the extraction's elements in another order in each clone and
-the fitted charges move by up to 2e-5 (design notes 7.1).
+The extracted netlists are written in one sorted order, so every clone
+simulates the same netlist. The plots below were drawn from the earlier
+complete run, whose peaks were single records.
 
 The stretch row of 74 dB is not met, and it lies above the 70.5 dB that the
 ideal loop gives with this tone and sample noise. SNDR against amplitude at
@@ -783,7 +792,7 @@ list (signoff/pending).
    * - Item
      - State
    * - Stretch SNDR (74 dB)
-     - 69.2 dB to 70.1 dB on the model (section 4.1), a stretch row that
+     - 69.85 dB to 70.22 dB on the model, averaged over eight seeds (section 4.1), a stretch row that
        gates nothing
    * - Gate voltage of any device (2.0 V)
      - 2.056 V at ff_hot with the extracted first integrator (2.010 V on

@@ -677,6 +677,206 @@ to 70.00 dB, and its settling figure was 150.66 ns at ss_hot. The figures
 of the README, the datasheet and these notes come from the first of the two
 runs.
 
+4.4 Simulator settings judged by the identified loop
+----------------------------------------------------
+
+The loop is chaotic, so two settings of a whole-circuit deck part after the
+first marginal decision, and identical bits are the wrong test. The first
+decision after the release of RST_N is such a case: both integrators leave
+the reset with y2 at zero, so the comparator decides on a few microvolts,
+which any change of setting can flip. ``make tolerance`` judges a setting
+instead by what its runs identify. At tt and ss_cold it runs the DC decks
+at -0.5, 0 and +0.5 FS and the test-mode deck with the candidate setting
+and with a tight reference (reltol 1e-4, chgtol 1e-14, abstol 1e-12,
+vntol 1e-6, trtol 1), on the header and netlist of a modulator sign-off
+run folder of each corner. Each DC run is fitted from its own states and
+bits over the 256 counted cycles, the states read late in each sampling
+phase: the first integrator's step for each bit and its hold, and the
+second integrator's gains on y1 and on the bit, its hold and a constant.
+A DC run holds x still, so no term in x is fitted. A setting passes when
+each first-integrator step lies within 2.5e-4 FS of the reference's, each
+second-integrator gain within 0.5%, each fit residual is at most 1 mV rms,
+and each count (the ones at each input and the two test-mode counts) lies
+within 2 of the reference's. The script refuses a reference whose fit
+leaves more than 0.25 mV, since the bits and states would then be misread.
+tests/test_tolerance.py fits a synthetic loop with known steps and gains.
+
+RESULTS
+
+4.5 Where the time of a run goes
+--------------------------------
+
+ngspice accepts a time point only when the step that its truncation error
+allows next is above 0.9 of the step just taken, and otherwise retries the
+point with the shorter step. So an accepted step shorter than 0.9 of the
+one before it, where no source corner shortened it, follows at least one
+rejected point. ``python3 -m iwami_sigma.steps`` counts these cuts by
+phase in the clock cycle from a run's table and deck, beside the rusage
+figures of its log. It was run at tt on the committed whole-circuit run at
++0.5 FS of the ``make tolerance`` folder, on the DC integrator bench of
+the same folder, and on the test-mode and settling benches (``signoff sim
+... --corner tt``, rerun from copies with ``rusage all``), all with other
+runs on the machine. The table gives the figures per clock cycle (cuts
+from cycle 32 in the modulator and test-mode runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycles
+     - Accepted
+     - Rejected
+     - Newton iterations
+     - Cuts
+   * - Whole modulator, +0.5 FS
+     - 288
+     - 110.3
+     - 30.4
+     - 667
+     - 13.8
+   * - Integrator bench, DC schedule
+     - 27
+     - 115.4
+     - 17.2
+     - 766
+     - 7.7
+   * - Test mode
+     - 304
+     - 109.6
+     - 33.0
+     - 661
+     - 13.3
+   * - Settling, first transient (steps of at most 1 ns)
+     - 22
+     - 604.7
+     - 97.5
+     - 2,359
+     - 53.3
+
+Nearly every cut lies 1 ns to 7 ns after a CLK edge, and each group
+follows the clock generator's chain. The node edges were timed in a
+48-cycle copy of the modulator deck with the generator's nodes saved.
+After CLK rises, P2E falls at 1.4 ns, P2 at 3.4 ns, P1E rises at 5.0 ns,
+the comparator latches near 5.5 ns and P1 rises at 7.1 ns. After CLK
+falls, P1 falls at 3.0 ns, the first integrator's bootstrapped gates at
+3.2 ns, the second integrator's at 4.1 ns, P2E rises at 4.6 ns and P2 at
+6.9 ns. The largest bin (2.7 cuts a cycle) is 4 ns to 5 ns after CLK
+falls. A few cuts in test mode fall on the integrators' settling tails
+40 ns to 90 ns after the fall. The cuts are therefore the edges of the
+non-overlapping clocks and of the switches that they drive, each of which
+the step control first overshoots with a step grown since the CLK corner.
+
+Three cuts at these edges were tried on the first 48 cycles of the
+whole-circuit run, four runs at once beside other runs, and compared by
+their counts with the committed deck (30,304 Newton iterations, 6,459
+time points, 1,374 rejected):
+
+1. A PULSE source with corners 3.5 ns, 5.5 ns, 197 ns and 200 ns into each
+   cycle, so that the step control restarts at the internal edges: 1,222
+   rejected, but 6,866 points and 30,957 iterations.
+2. Gear integration: 42,120 iterations and 2,525 rejected.
+3. ``set xtrtol=2`` (trtol 2 beside the sequencer's bridge in place of 1):
+   23,616 iterations, 4,744 points and 763 rejected. Section 4.4 gives its
+   judgement by ``make tolerance``.
+
+The settling bench keeps its steps of at most 1 ns, because it times each
+step to the nanosecond, and the stress bench its steps and tolerances,
+because it reads peaks.
+
+4.6 CPU budget
+--------------
+
+The budget below is in CPU minutes of the machine of this section, whose
+eight cores ran each whole-circuit run about 2.2 times slower than the
+machine of section 4.2 (599 s against 271 s for the same 192,165 Newton
+iterations of the run at tt and +0.5 FS). Its rates come from the first
+25 minutes of a clean-clone ``taskset -c 0,1 /usr/bin/time -v bash
+.ci/run`` of commit 558b150 (the present benches and settings), with an empty HOME and nothing
+else running: the drawn cells' three configurations (SIGNOFF PASS, 5.5
+minutes of wall time), the full characterisations of the four corners and
+the first DC runs at tt and ss_cold. That run was stopped there, so the
+full run of section 4.2's kind has not been made on this commit, and the
+lines marked "review" carry the figures of the review's clean-clone run on
+a faster machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Count
+     - Rate
+     - CPU minutes
+   * - Whole-circuit DC runs (dc_mean, dc_mean_typical, dc_mean_mismatch, model_agreement)
+     - 13 runs of 288 cycles
+     - 599 s to 627 s a run
+     - 133
+   * - Test-mode runs
+     - 4 runs of 304 cycles
+     - 2.1 s a cycle
+     - 43
+   * - Start-up and power runs
+     - 4 runs of 64 cycles, 1 of 72
+     - 2.1 s a cycle
+     - 12
+   * - Characterisations of the DC runs
+     - 13
+     - 72 s (integrator bench 56 s to 72 s)
+     - 16
+   * - Full characterisations with their model runs (sndr_peak, and its fault)
+     - 8
+     - 114 s to 166 s
+     - 19
+   * - Stress run
+     - 1 run of 56 cycles
+     - review
+     - 23
+   * - Settling runs
+     - 4
+     - review
+     - 25
+   * - Drawn cells' configurations
+     - 3
+     - measured
+     - 6
+   * - Flow, logic, build and tests
+     -
+     - review and estimate
+     - 8
+   * - Now
+     -
+     -
+     - 283
+   * - Overload-recovery runs, to come
+     - 2 runs of about 100 cycles
+     - 2.1 s a cycle
+     - 7
+   * - input_offset_fs and opamp_offset, to come
+     - 20 samples each
+     - estimate
+     - 12
+   * - With the benches to come
+     -
+     -
+     - 302
+
+On two cores the present total needs at least 142 minutes of wall time,
+against the 100 that a run may take, so the budget does not close on this
+machine by about 90 CPU minutes (about 110 with the benches to come). The
+whole-circuit cycles hold it: 187 of the 283 minutes. ``set xtrtol=2``
+would take 22% of their Newton iterations (section 4.5), about 41 minutes,
+if it passes ``make tolerance`` at both corners (section 4.4), which still
+leaves about 50 minutes over. Commit 01718a7 was not run on this machine,
+so two thirds of its CPU time here, the goal of ci_cpu_time, is not known,
+and the whole clean-clone run on two cores has still to be made. The run of
+558b150 was stopped after 25 minutes, because the reference runs of
+section 4.4 had been held while it ran, and the two together would have
+slowed each other.
+
+The first two DC runs of that partial run took the same Newton iterations
+as the runs of the same decks built in another clone (192,165 at tt and
++0.5 FS, with 8,761 rejected points in both), as the sorted extractions of
+section 2.6 lead one to expect.
+
 5. Corner crossings
 ===================
 
@@ -1109,17 +1309,25 @@ compared with the tight run above:
 The bench now takes 51 cycles and about 41,500 Newton iterations at tt, and
 a DC run's takes 26 cycles and about 21,000. The modulator bench prints
 the CPU time of its characterisation with its model runs as
-characterisation_cpu_s. Section 4.6 gives the figures of the clean-clone
-run, and characterisation_time stays in signoff/pending while a full
-characterisation takes more than 60 s.
+characterisation_cpu_s. On two cores of the machine of section 4.6, with
+one other run beside it, a full characterisation took 114 s (ff_hot) to
+166 s (tt, 41,577 iterations in its integrator bench), and a DC one 72 s
+to 74 s. The integrator bench costs about 3.2 ms a Newton iteration there,
+the same as the whole-circuit run, so the bench's iterations, most of them
+at the clock edges (section 4.5), hold the time. characterisation_time
+stays in signoff/pending while a full characterisation takes more than
+60 s.
 
 7.3 Linearity record
 --------------------
 
-``make linearity`` ran the model with the tt settings of the clean-clone CI
-run of section 7.1 at 32 amplitudes from -40 dBFS to 0 dBFS and five tones.
-The peak SNDR and the worst third harmonic of each tone are given below.
-The worst harmonic lies at 0 dBFS, where the loop overloads.
+``make linearity`` ran the model with the tt settings of the partial
+clean-clone run of section 4.6 (commit 558b150) at 32 amplitudes from
+-40 dBFS to 0 dBFS and five tones, each amplitude over eight noise seeds
+with the powers averaged. It took 126 CPU s with other runs on the
+machine. The peak SNDR, the range of single seeds at the peak and the
+worst third harmonic of each tone are given below. The worst harmonic
+lies at 0 dBFS, where the loop overloads.
 
 .. list-table::
    :header-rows: 1
@@ -1127,33 +1335,139 @@ The worst harmonic lies at 0 dBFS, where the loop overloads.
    * - Tone
      - Peak SNDR
      - At
+     - Single seeds
      - Worst HD3
    * - 1.1 kHz
-     - 70.82 dB
-     - -5.2 dBFS
-     - -62.2 dBc
+     - 70.93 dB
+     - -1.3 dBFS
+     - 70.25 dB to 71.57 dB
+     - -58.3 dBc
    * - 2.3 kHz
-     - 70.64 dB
-     - -3.9 dBFS
-     - -54.8 dBc
+     - 70.60 dB
+     - -2.6 dBFS
+     - 70.27 dB to 70.95 dB
+     - -50.9 dBc
    * - 3.9 kHz
-     - 69.91 dB
+     - 70.35 dB
      - -3.9 dBFS
-     - -48.1 dBc
+     - 69.71 dB to 70.95 dB
+     - -45.3 dBc
    * - 4.9 kHz
-     - 69.27 dB
-     - -3.9 dBFS
-     - -45.1 dBc
-   * - 6.1 kHz
-     - 69.27 dB
+     - 70.08 dB
      - -5.2 dBFS
-     - -42.1 dBc
+     - 69.64 dB to 70.64 dB
+     - -42.7 dBc
+   * - 6.1 kHz
+     - 69.67 dB
+     - -5.2 dBFS
+     - 69.13 dB to 70.47 dB
+     - -40.3 dBc
 
 The 32-point grid and the 13-point sweep of the sign-off bench sample
-different amplitudes, so their peaks at 4.9 kHz differ (69.27 dB here at
--3.9 dBFS, 70.08 dB in the bench at -5 dBFS); near the peak the bench's
-SNDR moves by up to 1.7 dB between neighbouring amplitudes (68.34 dB at
--4 dBFS at tt).
+different amplitudes, so their peaks at 4.9 kHz differ (70.08 dB here at
+-5.2 dBFS, 70.22 dB in the bench at -5 dBFS).
+
+7.4 Characterised steps against the whole circuit
+-------------------------------------------------
+
+``make agreement`` characterises the tt netlist of a sign-off run folder
+(the one of ``make tolerance``, first integrator extracted, no mismatch)
+in full and with the DC schedule at each input, runs the whole modulator
+at -0.5 FS and +0.5 FS with the committed setting, and fits each run's
+steps as section 4.4 does. Every characterised step lay within 2.5e-4 FS
+of the whole circuit's, with the other runs of sections 4.4 and 4.5 on the
+machine. The table gives the differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Bit
+     - Whole circuit
+     - Full, difference
+     - DC, difference
+   * - -0.5 FS
+     - high
+     - -0.370244
+     - -5.9e-5
+     - -9.5e-5
+   * - -0.5 FS
+     - low
+     - 0.123660
+     - +1.31e-4
+     - +2.37e-4
+   * - +0.5 FS
+     - high
+     - -0.123198
+     - +2.2e-5
+     - -4.8e-5
+   * - +0.5 FS
+     - low
+     - 0.370758
+     - +1.37e-4
+     - +1.53e-4
+
+The DC characterisation's low step at -0.5 FS is the closest to the limit,
+at 95% of it.
+
+The schedule of section 7 was run on the mismatch draw that stopped the
+earlier one (``signoff sim signoff/iwami_sigma.toml modulator --corner tt
+--at vin_fs=-0.5 --samples 5 --seed 11 -j 2``). All five samples and the
+nominal run were characterised and ran their transistor and model runs.
+The fitted states peaked at 0.55 FS to 0.66 FS in y1 and 0.55 FS to
+0.70 FS in y2, against clamps near 1.6 FS and 1.5 FS, and the fit
+residuals were 2e-5 FS to 9e-5 FS. The comparator offsets of the draw lay
+from -17 mV to +24 mV. The mean errors were 0 FS to 0.0156 FS and
+density_diff 0 to 0.0039. characterisation_cpu_s read 113 s to 118 s with
+two runs of this draw and ten other runs on the machine, so it does not
+give the time of a characterisation alone.
+
+The full characterisations of the partial clean-clone run of section 4.6
+(commit 558b150, schematic blocks with the extracted first integrator)
+gave the figures below, in place of those of section 7.1 for the rows
+that they cover. The input gain now lies within 0.03% of the reference
+gain at every corner, against 1.2% below it before. Each peak SNDR is
+read from the powers averaged over eight noise seeds, with the spread of
+single seeds at the same amplitude beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Input gain against reference gain
+     - 0.24711, 0.24704
+     - 0.24746, 0.24750
+     - 0.24743, 0.24740
+     - 0.24654, 0.24661
+   * - Fit residual, FS rms
+     - 0.00004
+     - 0.00005
+     - 0.00002
+     - 0.00009
+   * - y2 settling time constant, ns
+     - 15.5
+     - 63.0
+     - 30.1
+     - 16.8
+   * - Peak SNDR, dB (at dBFS)
+     - 70.22 (-5)
+     - 69.97 (-5)
+     - 69.85 (-5)
+     - 70.04 (-4)
+   * - Single seeds at the peak, dB (standard deviation)
+     - 70.00 to 70.47 (0.17)
+     - 69.28 to 70.57 (0.49)
+     - 69.40 to 70.39 (0.31)
+     - 69.73 to 70.23 (0.16)
+   * - Worst third harmonic, dBc
+     - -60.5
+     - -60.1
+     - -60.6
+     - -60.6
 
 8. Sequencer bench, reset test and flow
 =======================================

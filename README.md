@@ -84,6 +84,15 @@ caught. The run took 283 CPU minutes and 1 h 24 min of wall time on four
 threads, above the 200 CPU minutes that CI allows (ci_cpu_time in
 signoff/pending); on two cores it would take about two hours.
 
+The peak SNDR in the table is the largest of 13 single records with one
+noise seed each. The bench now reads each amplitude's SNDR from the powers
+averaged over eight seeds and prints the spread of single seeds beside the
+peak. In the full characterisations of a partial clean-clone run of a
+later commit on two cores, the averaged peak lay from 69.85 dB (ss_hot)
+to 70.22 dB (tt), with single seeds 0.16 dB to 0.49 dB apart in standard
+deviation (design notes 7.4). That run, and the CPU budget read from it,
+are given in design notes 4.6.
+
 ## 3. Sign-off
 
 The project is judged by `signoff`, the sign-off command that the project
@@ -112,7 +121,12 @@ signoff/crossings/crossings.toml, `make linearity` runs the model at 32
 amplitudes and five tone frequencies with the settings of the last
 typical-corner sign-off run, `make reference` runs the whole modulator at tt
 with 10 ohm and with 100 ohm and 100 pF on each reference, and `make plots`
-draws the datasheet's curves from a sign-off run. None of them gates CI. `make logic` and `make flow` run
+draws the datasheet's curves from a sign-off run. `make tolerance` judges a
+whole-circuit simulator setting (for example `TOLERANCE_SETTING="--set
+xtrtol=2"`) by the steps, gains and counts that its runs identify at tt and
+ss_cold against a tight reference, and `make agreement` compares the
+characterised first-integrator steps with those of whole-circuit runs at
++/-0.5 FS. None of them gates CI. `make logic` and `make flow` run
 the sequencer's bench and flow on their own.
 `python3 -m iwami_sigma.steps TABLE DECK --log LOG` shows where a transient's
 step control rejected time points. It reads the accepted points of a wrdata
