@@ -776,8 +776,9 @@ time points, 1,374 rejected):
    rejected, but 6,866 points and 30,957 iterations.
 2. Gear integration: 42,120 iterations and 2,525 rejected.
 3. ``set xtrtol=2`` (trtol 2 beside the sequencer's bridge in place of 1):
-   23,616 iterations, 4,744 points and 763 rejected. Section 4.4 gives its
-   judgement by ``make tolerance``.
+   23,616 iterations, 4,744 points and 763 rejected. ``make tolerance``
+   fails it (section 4.4): its steps lie up to 1.3e-3 FS off the
+   reference's.
 
 The settling bench keeps its steps of at most 1 ns, because it times each
 step to the nanosecond, and the stress bench its steps and tolerances,
@@ -862,10 +863,11 @@ a faster machine.
 On two cores the present total needs at least 142 minutes of wall time,
 against the 100 that a run may take, so the budget does not close on this
 machine by about 90 CPU minutes (about 110 with the benches to come). The
-whole-circuit cycles hold it: 187 of the 283 minutes. ``set xtrtol=2``
-would take 22% of their Newton iterations (section 4.5), about 41 minutes,
-if it passes ``make tolerance`` at both corners (section 4.4), which still
-leaves about 50 minutes over. Commit 01718a7 was not run on this machine,
+whole-circuit cycles hold it: 187 of the 283 minutes. ``set xtrtol=2``,
+which took 22% of their Newton iterations (section 4.5), fails ``make
+tolerance``, and the committed whole-circuit setting itself misses that
+comparison by up to 1.2e-4 FS (section 4.4), so the whole-circuit
+tolerance can only tighten. Commit 01718a7 was not run on this machine,
 so two thirds of its CPU time here, the goal of ci_cpu_time, is not known,
 and the whole clean-clone run on two cores has still to be made. The run of
 558b150 was stopped after 25 minutes, because the reference runs of

@@ -242,7 +242,8 @@ signoff/iwami_sigma.toml.
      - high
      - Each bench is budgeted first, the characterisations and the rejected
        time points are cut, and the clean-clone run is measured on two cores.
-     - ``taskset -c 0,1`` clean-clone run in the design notes, section 4.6
+     - open: a ``taskset -c 0,1`` clean-clone run stopped after 25 minutes
+       gave the budget of design notes section 4.6, which does not close
        (ci_cpu_time in signoff/pending)
    * - T2
      - Magic wrote the extracted elements in another order in each clone, which
@@ -257,7 +258,9 @@ signoff/iwami_sigma.toml.
      - high
      - A setting is judged by the steps, holds and gains that its runs
        identify, and by the counts, against a tight reference.
-     - ``make tolerance``, design notes section 4.4; tests/test_tolerance.py
+     - ``make tolerance``, design notes section 4.4; tests/test_tolerance.py.
+       It fails xtrtol=7, xtrtol=2 and 100 ns steps, and also fails the
+       committed setting at tt and 0 FS by 1.2e-4 FS, which is open
    * - T4
      - Every DC run characterised its corner in full for a model that needs
        only its own input.

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 from . import MeasurementError, characterise
 from .deck import run
 from .modulator_bench import deck
-from .reference import SPICEINIT, header_value
+from .reference import use_spiceinit, run_inputs
 from .tolerance import dc_figures
 from .waveform import read_table
 
@@ -65,15 +64,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build/agreement")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, one ngspice thread each")
     arguments = parser.parse_args(argv)
-    source, out = Path(arguments.run).resolve(), Path(arguments.out).resolve()
-    header, netlist = source / "header.spice", source / "cells.spice"
-
+    out = Path(arguments.out).resolve()
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise MeasurementError(f"{path}: no such file")
+        header, netlist, vdd = run_inputs(arguments.run)
         text = header.read_text(errors="replace")
-        vdd = header_value(text, "vdd")
         temps = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".temp")]
         if len(temps) != 1:
             raise MeasurementError(f"{header} sets the temperature {len(temps)} times, not once")
@@ -83,10 +77,7 @@ def main(argv=None):
         return 1
 
     # ngspice settings
-    init = out / "spiceinit"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    use_spiceinit(out)
 
     # characterisations and whole-circuit runs, side by side
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:

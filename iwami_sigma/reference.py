@@ -152,6 +152,24 @@ def run_case(case, header, netlist, vdd, out):
     return values
 
 
+def use_spiceinit(out):
+    """ngspice settings for the simulations that this process starts."""
+    init = Path(out) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+
+
+def run_inputs(run):
+    """Header and netlist of a sign-off run folder, and the supply that the header sets."""
+    source = Path(run).resolve()
+    header, netlist = source / "header.spice", source / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    return header, netlist, header_value(header.read_text(errors="replace"), "vdd")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Whole-modulator mean error and reference ripple at two reference "
                                                  "source impedances.")
@@ -159,24 +177,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build/reference")
     parser.add_argument("--jobs", type=int, default=2, help="cases run at once, one ngspice thread each")
     arguments = parser.parse_args(argv)
-    source = Path(arguments.run).resolve()
     out = Path(arguments.out).resolve()
-    header, netlist = source / "header.spice", source / "cells.spice"
-
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise MeasurementError(f"{path}: no such file")
-        vdd = header_value(header.read_text(errors="replace"), "vdd")
+        header, netlist, vdd = run_inputs(arguments.run)
     except MeasurementError as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
 
     # ngspice settings
-    init = out / "spiceinit"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    use_spiceinit(out)
     (out / "reference.csv").unlink(missing_ok=True)
 
     with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:

@@ -5,7 +5,6 @@
 import argparse
 import hashlib
 import json
-import os
 import re
 import shutil
 import sys
@@ -19,7 +18,7 @@ from .bitstream import bits
 from .characterise import assemble, states
 from .deck import link_cosim, run
 from .modulator_bench import CYCLES, deck as modulator_deck
-from .reference import SPICEINIT, header_value
+from .reference import use_spiceinit, header_value
 from .testmode import CYCLES as TEST_CYCLES, LENGTH, WINDOWS
 from .waveform import read_table
 
@@ -378,10 +377,7 @@ def main(argv=None):
     print(f"reference: {describe(reference)}")
 
     # ngspice settings
-    init = out / "spiceinit"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    use_spiceinit(out)
 
     failures = []
     sources = {}
