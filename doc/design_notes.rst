@@ -701,7 +701,79 @@ within 2 of the reference's. The script refuses a reference whose fit
 leaves more than 0.25 mV, since the bits and states would then be misread.
 tests/test_tolerance.py fits a synthetic loop with known steps and gains.
 
-RESULTS
+Each setting was run with ``make tolerance`` on the tt and ss_cold folders
+of a modulator sign-off run of commit c74d075 (the decks and netlists of the present design), eight to sixteen runs at
+once on the machine's eight cores, so the CPU times are shared-machine
+figures and the counts of the table in section 4.5 are the fairer
+comparison. The reference runs took about 1.07 to 1.20 million Newton
+iterations each (3,600 to 4,100 a cycle, with about 300 rejected points a
+cycle) and 2 h 7 min to 2 h 18 min of wall time with the machine full. Each
+reference fitted with residuals of 1 uV to 10 uV (0.10 mV in y2 at ss_cold
+and -0.5 FS). The table gives the largest differences from the reference
+over the three inputs of each corner, and the verdict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations a cycle, tt and ss_cold
+     - Largest step difference, FS
+     - Largest gain difference
+     - Largest residual, FS
+     - Counts
+     - Verdict
+   * - Committed
+     - 661 to 670, 758 to 810
+     - 3.7e-4 (tt, 0 FS)
+     - 0.21%
+     - 5.4e-4
+     - within 2
+     - fail
+   * - ``set xtrtol=2``
+     - 515 to 524, 621 to 708
+     - 1.28e-3 (tt, 0 FS)
+     - 0.58%
+     - 9.4e-4
+     - within 1
+     - fail
+   * - ``set xtrtol=7``
+     - 358 to 369, 400 to 422
+     - 6.9e-3 (tt, -0.5 FS)
+     - 2.3%
+     - 3.3e-2
+     - 3 off (ss_cold, +0.5 FS)
+     - fail
+   * - Steps of at most 100 ns
+     - 656 to 670, 759 to 809
+     - 5.2e-4 (tt, 0 FS)
+     - 0.25%
+     - 3.9e-4
+     - within 1
+     - fail at tt, pass at ss_cold
+
+``make tolerance`` thus fails xtrtol=7 on every figure but the counts
+(which stayed within 2 in seven of its eight runs, so the counts alone
+would have passed it), and fails xtrtol=2 and the 100 ns steps on the
+steps. Three of the 100 ns runs at tt stopped at first because the
+sequencer's image could not be copied into their folders, and were run
+again.
+
+The committed setting passes at +/-0.5 FS at tt, where the steps of the
+model matter most, and every count and gain, but at 0 FS at tt both steps
+lie 3.2e-4 FS and 3.7e-4 FS inside the reference's (their magnitudes
+0.13% and 0.15% smaller), with the hold of y1 fitted at 1.00017 against
+0.99985, and at ss_cold and -0.5 FS the high step lies 2.6e-4 FS outside.
+Every looser setting moved the steps the same way and further, so the
+committed tolerance loses a little of each step's charge, most where the
+loop alternates fastest. This disagrees with the review's trial, which
+found the committed setting within 1.3e-4 FS, and the cause of the
+difference (the reference's settings, the cycles fitted or the fit) has
+not been found. A run of the committed setting with the default charge tolerance
+(chgtol 1e-14 in place of 1e-13) was started and stopped unfinished after
+about 16 CPU minutes a run, so no tighter whole-circuit setting has been
+judged yet, none is committed, and the whole-circuit tolerance stays as
+it was. A tighter setting would add to the CPU time of section
+4.6.
 
 4.5 Where the time of a run goes
 --------------------------------
