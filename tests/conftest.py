@@ -28,6 +28,26 @@ def write_raw(path, names, data):
     return path
 
 
+# Closing rusage lines of an ngspice transient, typed in with the figures of
+# a whole-modulator run at tt
+RUSAGE_LOG = """\
+Total iterations = 192466
+Transient iterations = 192336
+Circuit Equations = 2297
+Transient timepoints = 40515
+Accepted timepoints = 31747
+Rejected timepoints = 8768
+Total analysis time (seconds) = 271.182
+Transient analysis time = 270.986
+Transient iterations for the last time point = 0
+"""
+
+
+@pytest.fixture
+def rusage_text():
+    return RUSAGE_LOG
+
+
 @pytest.fixture
 def table_writer():
     return write_table

@@ -161,8 +161,7 @@ def test_nothing_left_after_first_fails():
 # Command line
 # ------------------------------------------------------------------------------
 
-def rusage_log(path, accepted, rejected):
-    text = (CASES / "tolerance_rusage.log").read_text()
+def rusage_log(text, path, accepted, rejected):
     text = text.replace("= 40515", f"= {accepted + rejected}").replace("= 31747", f"= {accepted}")
     path.write_text(text.replace("= 8768", f"= {rejected}"))
     return path
@@ -174,10 +173,10 @@ def row(out, label):
     return line.strip()[len(label):].split()
 
 
-def test_command_line_prints_figures(tmp_path, table_writer, capsys):
+def test_command_line_prints_figures(tmp_path, table_writer, rusage_text, capsys):
     time = grid(CORNERS, EARLY)
     table = table_writer(tmp_path / "run.txt", {"time": time, "y": np.zeros_like(time)})
-    log = rusage_log(tmp_path / "run.log", len(time), 25)
+    log = rusage_log(rusage_text, tmp_path / "run.log", len(time), 25)
     assert s.main([str(table), str(DECK), "--log", str(log)]) == 0
     out = capsys.readouterr().out
     assert "not read     VODD PWL: no parameter later" in out
@@ -189,10 +188,10 @@ def test_command_line_prints_figures(tmp_path, table_writer, capsys):
 
 @pytest.mark.parametrize("fault", ["no table", "garbled line", "two points", "no rusage", "other run", "no log",
                                    "no deck", "bad period"])
-def test_command_line_fails_on_bad_input(tmp_path, table_writer, capsys, fault):
+def test_command_line_fails_on_bad_input(tmp_path, table_writer, rusage_text, capsys, fault):
     time = grid(CORNERS, EARLY)
     table = table_writer(tmp_path / "run.txt", {"time": time, "y": np.zeros_like(time)})
-    log = rusage_log(tmp_path / "run.log", len(time), 25)
+    log = rusage_log(rusage_text, tmp_path / "run.log", len(time), 25)
     arguments = [str(table), str(DECK), "--log", str(log)]
     if fault == "no table":
         table.unlink()
@@ -202,11 +201,11 @@ def test_command_line_fails_on_bad_input(tmp_path, table_writer, capsys, fault):
         table.write_text("\n".join(lines) + "\n")
     elif fault == "two points":
         table_writer(table, {"time": time[:2], "y": np.zeros(2)})
-        rusage_log(log, 2, 0)
+        rusage_log(rusage_text, log, 2, 0)
     elif fault == "no rusage":
         log.write_text("\n".join(line for line in log.read_text().splitlines() if "timepoints" not in line))
     elif fault == "other run":
-        rusage_log(log, len(time) + 1, 25)
+        rusage_log(rusage_text, log, len(time) + 1, 25)
     elif fault == "no log":
         log.unlink()
     elif fault == "no deck":

@@ -2,15 +2,12 @@
 # test_tolerance.py    Loop fit and verdict of the tolerance check
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from iwami_sigma import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, MeasurementError
 from iwami_sigma import tolerance as t
 
-CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
 
 KNOWN = {"step_high_fs": -0.1231, "step_low_fs": 0.3712, "hold1": 0.9991, "gain2_y1": 0.4983, "gain2_bit": 0.2507,
@@ -143,8 +140,8 @@ def test_dc_figures_of_a_short_or_incomplete_table_fail():
 # ngspice's rusage
 # ------------------------------------------------------------------------------
 
-def test_rusage_reads_points_iterations_and_cpu_time():
-    values = t.rusage((CASES / "tolerance_rusage.log").read_text())
+def test_rusage_reads_points_iterations_and_cpu_time(rusage_text):
+    values = t.rusage(rusage_text)
     assert values == {"cpu_s": 271.182, "points": 40515, "accepted": 31747, "rejected": 8768, "iterations": 192336}
 
 
@@ -154,8 +151,8 @@ def test_rusage_reads_points_iterations_and_cpu_time():
     ("Total analysis time (seconds) = 271.182", ""),
     ("Rejected timepoints = 8768", "Rejected timepoints = 8769"),
 ])
-def test_rusage_with_a_missing_or_garbled_line_fails(old, new):
-    text = (CASES / "tolerance_rusage.log").read_text()
+def test_rusage_with_a_missing_or_garbled_line_fails(rusage_text, old, new):
+    text = rusage_text
     assert old in text
     with pytest.raises(MeasurementError):
         t.rusage(text.replace(old, new))
