@@ -754,9 +754,10 @@ over the three inputs of each corner, and the verdict.
 ``make tolerance`` thus fails xtrtol=7 on every figure but the counts
 (which stayed within 2 in seven of its eight runs, so the counts alone
 would have passed it), and fails xtrtol=2 and the 100 ns steps on the
-steps. Three of the 100 ns runs at tt stopped at first because the
-sequencer's image could not be copied into their folders, and were run
-again.
+steps. Three of the 100 ns runs at tt stopped at first, because the xtrtol=7
+comparison running at the same time emptied the staging folders of the
+same names, and were run again. Each process now stages in a folder of
+its own.
 
 The committed setting passes at +/-0.5 FS at tt, where the steps of the
 model matter most, and every count and gain, but at 0 FS at tt both steps

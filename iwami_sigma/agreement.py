@@ -8,9 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import MeasurementError, characterise
-from .deck import run
+from .deck import run, run_inputs, use_spiceinit
 from .modulator_bench import deck
-from .reference import use_spiceinit, run_inputs
 from .tolerance import dc_figures
 from .waveform import read_table
 

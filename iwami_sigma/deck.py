@@ -2,6 +2,7 @@
 # deck.py    Decks of the command benches
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -100,3 +101,63 @@ def run(deck, folder, name):
     if found:
         raise MeasurementError(f"ngspice: '{found.group(0).strip()}' in {log}")
     return text
+
+
+# ------------------------------------------------------------------------------
+# Run folders and logs
+# ------------------------------------------------------------------------------
+
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+RUSAGE = {
+    "cpu_s":      r"Total analysis time \(seconds\)",
+    "points":     r"Transient timepoints",
+    "accepted":   r"Accepted timepoints",
+    "rejected":   r"Rejected timepoints",
+    "iterations": r"Transient iterations",
+}
+
+
+def header_value(text, name):
+    """The last value that the header gives a parameter."""
+    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not found:
+        raise MeasurementError(f"the header does not set {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"the header sets {name} to '{found[-1]}'") from None
+
+
+def use_spiceinit(out):
+    """ngspice settings for the simulations that this process starts."""
+    init = Path(out) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+
+
+def run_inputs(run):
+    """Header and netlist of a sign-off run folder, and the supply that the header sets."""
+    source = Path(run).resolve()
+    header, netlist = source / "header.spice", source / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    return header, netlist, header_value(header.read_text(errors="replace"), "vdd")
+
+
+def rusage(log_text):
+    """Figures of ngspice's rusage; the last of each counts."""
+    found = {}
+    for name, label in RUSAGE.items():
+        values = re.findall(rf"(?m)^\s*{label}\s*=\s*([0-9.eE+-]+)\s*$", log_text)
+        if not values:
+            raise MeasurementError(f"the log gives no '{label.replace(chr(92), '')}'")
+        try:
+            found[name] = float(values[-1])
+        except ValueError:
+            raise MeasurementError(f"'{values[-1]}' is not a number for {name}") from None
+    if found["accepted"] + found["rejected"] != found["points"]:
+        raise MeasurementError("accepted and rejected time points do not add up to the time points")
+    return found

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, MeasurementError
-from .deck import run
+from .deck import run, run_inputs, use_spiceinit
 from .modulator_bench import deck, figures
 from .speed import cpu_seconds
 from .waveform import read_table, sample
@@ -28,7 +27,6 @@ CASES = (
 # Bench resistors and the reference nodes that they drive
 RESISTORS = {"rrefp": "vrefp", "rrefn": "vrefn"}
 
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 
 COLUMNS = ("source_ohm", "decoupling_pf", "vin_fs", "mean_error_fs", "mean_signed_error_fs", "ones_density",
            "reference_mean_v", "ripple_mv", "cpu_s")
@@ -85,15 +83,6 @@ def saved(text, nodes):
     return text
 
 
-def header_value(text, name):
-    """The last value that the header gives a parameter."""
-    found = re.findall(rf"(?im)^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
-    if not found:
-        raise MeasurementError(f"the header does not set {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise MeasurementError(f"the header sets {name} to '{found[-1]}'") from None
 
 
 # ------------------------------------------------------------------------------
@@ -150,24 +139,6 @@ def run_case(case, header, netlist, vdd, out):
     values.update(source_ohm=source_ohm, decoupling_pf=0.0 if decoupling_f is None else decoupling_f * 1e12,
                   vin_fs=vin_fs)
     return values
-
-
-def use_spiceinit(out):
-    """ngspice settings for the simulations that this process starts."""
-    init = Path(out) / "spiceinit"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
-
-
-def run_inputs(run):
-    """Header and netlist of a sign-off run folder, and the supply that the header sets."""
-    source = Path(run).resolve()
-    header, netlist = source / "header.spice", source / "cells.spice"
-    for path in (header, netlist):
-        if not path.is_file():
-            raise MeasurementError(f"{path}: no such file")
-    return header, netlist, header_value(header.read_text(errors="replace"), "vdd")
 
 
 def main(argv=None):

@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 from . import PERIOD, MeasurementError
-from .tolerance import rusage
+from .deck import rusage
 from .waveform import read_table
 
 ACCEPT_RATIO  = 0.9

@@ -5,6 +5,7 @@
 import argparse
 import hashlib
 import json
+import os
 import re
 import shutil
 import sys
@@ -16,9 +17,8 @@ import numpy as np
 from . import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, MeasurementError
 from .bitstream import bits
 from .characterise import assemble, states
-from .deck import link_cosim, run
+from .deck import header_value, link_cosim, run, rusage, use_spiceinit
 from .modulator_bench import CYCLES, deck as modulator_deck
-from .reference import use_spiceinit, header_value
 from .testmode import CYCLES as TEST_CYCLES, LENGTH, WINDOWS
 from .waveform import read_table
 
@@ -44,13 +44,6 @@ REFERENCE_RESIDUAL = 2.5e-4
 MIN_STEPS          = 16
 MIN_EACH_BIT       = 3
 
-RUSAGE = {
-    "cpu_s":      r"Total analysis time \(seconds\)",
-    "points":     r"Transient timepoints",
-    "accepted":   r"Accepted timepoints",
-    "rejected":   r"Rejected timepoints",
-    "iterations": r"Transient iterations",
-}
 
 
 # ------------------------------------------------------------------------------
@@ -123,20 +116,6 @@ def testmode_figures(table, vdd):
     return {name: int(bits(table, first, LENGTH, vdd).sum()) for name, first in WINDOWS.items()}
 
 
-def rusage(log_text):
-    """Figures of ngspice's rusage; the last of each counts."""
-    found = {}
-    for name, label in RUSAGE.items():
-        values = re.findall(rf"(?m)^\s*{label}\s*=\s*([0-9.eE+-]+)\s*$", log_text)
-        if not values:
-            raise MeasurementError(f"the log gives no '{label.replace(chr(92), '')}'")
-        try:
-            found[name] = float(values[-1])
-        except ValueError:
-            raise MeasurementError(f"'{values[-1]}' is not a number for {name}") from None
-    if found["accepted"] + found["rejected"] != found["points"]:
-        raise MeasurementError("accepted and rejected time points do not add up to the time points")
-    return found
 
 
 # ------------------------------------------------------------------------------
@@ -265,7 +244,8 @@ def run_case(corner, case, kind, setting, source, out, keep=False):
     a candidate run of the same deck is taken again only when asked."""
     header, netlist = source / "header.spice", source / "cells.spice"
     vdd = header_value(header.read_text(errors="replace"), "vdd")
-    staging = out / "staging" / f"{kind}_{corner}_{case}"
+    # one staging folder per process, since two settings may be judged at once
+    staging = out / "staging" / f"{kind}_{corner}_{case}_{os.getpid()}"
     staging.mkdir(parents=True, exist_ok=True)
     key = fingerprint(case_deck(case, header, netlist, staging, setting), header, netlist)
     shutil.rmtree(staging)

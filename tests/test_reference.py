@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from iwami_sigma import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, MeasurementError, modulator_bench, reference
+from iwami_sigma.deck import SPICEINIT, header_value
 from iwami_sigma.waveform import read_table
 
 CELLS = ["bootstrap_switch", "ota1", "ota2", "comparator", "clock_gen", "bias", "integrator1"]
@@ -69,9 +70,9 @@ def test_reference_nodes_are_saved_and_written(bench_deck):
 
 
 def test_header_gives_the_last_supply():
-    assert reference.header_value(".param vdd=1.6\n.param vdd = 1.8\n.param vin_fs=0.5\n", "vdd") == 1.8
+    assert header_value(".param vdd=1.6\n.param vdd = 1.8\n.param vin_fs=0.5\n", "vdd") == 1.8
     with pytest.raises(MeasurementError):
-        reference.header_value(".param vin_fs=0.5\n", "vdd")
+        header_value(".param vin_fs=0.5\n", "vdd")
 
 
 # ------------------------------------------------------------------------------
@@ -198,7 +199,7 @@ def test_every_case_is_run_and_written(tmp_path, run_folder, monkeypatch, table_
     assert sorted(decks) == sorted(reference.case_name(*case) for case in reference.CASES)
     assert "CREFP VREFP 0 100p" in decks["100ohm_100pf_vin_fs_-0.5"]
     assert "CREFP" not in decks["10ohm_0pf_vin_fs_0.5"]
-    assert (tmp_path / "out" / "spiceinit" / ".spiceinit").read_text().splitlines() == list(reference.SPICEINIT)
+    assert (tmp_path / "out" / "spiceinit" / ".spiceinit").read_text().splitlines() == list(SPICEINIT)
     lines = (tmp_path / "out" / "reference.csv").read_text().splitlines()
     assert lines[0].split(",") == ["case", *reference.COLUMNS]
     rows = {line.split(",")[0]: dict(zip(reference.COLUMNS, map(float, line.split(",")[1:]))) for line in lines[1:]}
