@@ -84,12 +84,26 @@ $(SEQUENCER): rtl/test_sequencer.sv
 	iverilog -g2012 -Wall -o $@ $<
 	yosys -q -p "read_slang $<; synth -top test_sequencer; check -assert"
 
-# What CI runs; the pending list is printed whatever the verdict
+# What CI runs; the pending list is printed whatever the verdict. The drawn
+# cells' configurations run beside the modulator's at a lower priority, so
+# that they take the cores its runs leave free (its stress run ends alone);
+# their logs are printed after it. Each configuration writes only its own
+# folder under build/signoff, so the order of the runs changes no figure.
+DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 test: rtl model layout stress pytest
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@status=0; pids=""; mkdir -p build/test; \
+	for config in $(DRAWN_CONFIGS); do \
+		nice -n 10 $(SIGNOFF) run $$config > build/test/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	echo "---- $(SIGNOFF) run $(CONFIG) ----"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	set -- $$pids; \
+	for config in $(DRAWN_CONFIGS); do \
+		wait $$1 || status=1; shift; \
 		echo "---- $(SIGNOFF) run $$config ----"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/test/$$(basename $$config .toml).log; \
 	done; \
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \

@@ -23,10 +23,11 @@ VTS   TS01  0 PWL(0 0 {32.75*period} 0 {32.75*period+1n} 1 {48.75*period} 1 {48.
 BTEST TESTS 0 V = v(TS01)*v(SUP)
 RTEST TESTS TEST 50
 
-* KLU with 20 ps steps at the edges: with 10 ps steps KLU once stopped on a
-* time step too small at test entry, and the default solver took twice as
-* long. A run at ff_hot gave the same three figures to 0.1 mV (design notes 4).
-.options klu
+* The default solver with 20 ps steps at the edges. With the extraction in
+* its sorted order, KLU leaves Newton taking about ten iterations a point
+* through the supply ramp (the cause was not traced): at ff_hot the first 1 us took
+* 102,634 iterations on KLU against 21,921 on the default solver, and the
+* whole run on KLU passed 90 minutes (design notes 4.7).
 .control
 tran 2n 21.875u
 write stress.raw

@@ -604,9 +604,10 @@ the next rising edge of CLK.
        17.7 ns at ss_cold_passive_low in the crossings run
 
 Every whole-circuit bench ramps the supply over 2 us with CLK running and
-RST_N low, releases RST_N a quarter period into cycle 16, and counts from
-cycle 32. The op-amp output common modes settle within 5 cycles of the end
-of the ramp (start-up bench), which ends in cycle 5.
+RST_N low and releases RST_N a quarter period into cycle 16, and a DC run
+counts 256 cycles from cycle 18. The op-amp output common modes settle
+within 5 cycles of the end of the ramp (start-up bench), which ends in
+cycle 5.
 
 6. Test mode
 ============

@@ -70,8 +70,9 @@ signoff/iwami_sigma.toml.
      - medium
      - RST_N clears both integrators, the comparator latch and the sequencer.
        Benches release RST_N at cycle 16, 11 cycles after the supply ramp
-       and about 5 after the latest start-up seen at any corner (5 cycles), and
-       count from cycle 32. The sequencer waits 16 cycles before each count.
+       and about 5 after the latest start-up seen at any corner (5 cycles).
+       A DC run counts from cycle 18, with both integrators cleared by the
+       reset. The sequencer waits 16 cycles before each count.
      - modulator bench prints y1_first_fs and y2_first_fs; testmode bench runs
        with TEST high from power-up (row test_mode)
    * - R5

@@ -15,7 +15,7 @@ module model_bench;
     // With +records=FILE, each line of the file ("amplitude seed") is one
     // record of its own, from reset, and each record writes one line of bits.
 
-    integer cycles       = 288;
+    integer cycles       = 274;
     integer release_at   = 16;
     integer test_mode    = 0;
     integer seed         = 1;

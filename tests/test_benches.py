@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from iwami_sigma import PERIOD, modulator_bench, startup, testmode
+from iwami_sigma import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, modulator_bench, startup, testmode
 from iwami_sigma.speed import cpu_seconds
 
 from test_bitstream import square_table
@@ -59,7 +59,8 @@ def test_cpu_time_from_log():
 def test_speed_finds_runs_by_corner(tmp_path, capsys):
     from iwami_sigma.speed import main as speed
 
-    for folder, seconds in (("tt_vin_fs_0.5", 288.0), ("ss_cold_vin_fs_0.5", 576.0)):
+    cycles = FIRST_COUNTED_CYCLE + COUNTED_CYCLES
+    for folder, seconds in (("tt_vin_fs_0.5", 1.0 * cycles), ("ss_cold_vin_fs_0.5", 2.0 * cycles)):
         (tmp_path / folder).mkdir()
         (tmp_path / folder / "modulator.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
     assert speed([str(tmp_path), "tt"]) == 0

@@ -121,7 +121,8 @@ def test_run_ending_with_the_counted_cycles_is_read(tmp_path, table_writer):
     end = (FIRST_COUNTED_CYCLE + COUNTED_CYCLES) * PERIOD
     kept = table["time"] <= end * (1 - 1e-12)
     table = {name: np.append(values[kept], values[kept][-1]) for name, values in table.items()}
-    table["time"][-1] = float(f"{end:.10e}")
+    # ngspice prints the last time a few parts in 1e12 short of the stop time
+    table["time"][-1] = end * (1 - 3e-12)
     assert table["time"][-1] < end
     table = read_table(table_writer(tmp_path / "modulator.txt", table))
     assert reference.ripple(table)["ripple_mv"] == pytest.approx(1.0, abs=1e-6)
