@@ -221,19 +221,23 @@ def slew_rate(table, name, windows, spacing=5e-9, guard=5e-9):
     return best * 1e-9
 
 
-def settling_constant(table, name, starts, spacing=15e-9, offset=30e-9):
+def settling_constant(table, name, starts, spacing=15e-9, offsets=(30e-9, 60e-9, 90e-9)):
     """Median time constant in ns from three points on each step's tail.
 
     With y(t) = y_end - A exp(-t/tau), equal spacing gives
-    (y3 - y2) / (y2 - y1) = exp(-spacing/tau)."""
+    (y3 - y2) / (y2 - y1) = exp(-spacing/tau). A step still slewing at the
+    first offset (a ratio of 1 or more) is read again at the later ones: at
+    ss_cold most large steps of y2 still slew 30 ns into the phase."""
     taus = []
     for start in starts:
-        first, second, third = sample(table, name, start + offset + spacing * np.arange(3))
-        if abs(second - first) < 2e-3:
-            continue
-        ratio = (third - second) / (second - first)
-        if 0.0 < ratio < 1.0:
-            taus.append(-spacing / np.log(ratio) * 1e9)
+        for offset in offsets:
+            first, second, third = sample(table, name, start + offset + spacing * np.arange(3))
+            if abs(second - first) < 2e-3:
+                break
+            ratio = (third - second) / (second - first)
+            if 0.0 < ratio < 1.0:
+                taus.append(-spacing / np.log(ratio) * 1e9)
+                break
     if len(taus) < 3:
         raise MeasurementError(f"only {len(taus)} steps of {name} gave a settling constant")
     return float(np.median(taus))

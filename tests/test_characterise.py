@@ -282,15 +282,28 @@ def exponential_table(tau, start=1e-6, size=0.4, slope=None):
 
 def test_settling_constant_reads_tau():
     table = exponential_table(12e-9)
-    assert c.settling_constant(table, "y2", [1e-6, 1e-6, 1e-6], offset=5e-9, spacing=5e-9) == pytest.approx(12, rel=0.02)
+    assert c.settling_constant(table, "y2", [1e-6, 1e-6, 1e-6], offsets=(5e-9,), spacing=5e-9) == pytest.approx(12, rel=0.02)
     table = exponential_table(24e-9)
-    assert c.settling_constant(table, "y2", [1e-6] * 3, offset=5e-9, spacing=5e-9) == pytest.approx(24, rel=0.02)
+    assert c.settling_constant(table, "y2", [1e-6] * 3, offsets=(5e-9,), spacing=5e-9) == pytest.approx(24, rel=0.02)
+
+
+def test_settling_constant_reads_a_slewing_step_later():
+    # a linear ramp for 40 ns, then an exponential tail of 12 ns from where the ramp ends
+    times = np.arange(0, 3e-6, 0.5e-9)
+    since = times - 1e-6
+    ramp = np.clip(since, 0.0, 40e-9) * 5e6
+    tail = np.where(since > 40e-9, 0.1 * (1 - np.exp(-(since - 40e-9) / 12e-9)), 0.0)
+    table = {"time": times, "y2": ramp + tail}
+    starts = [1e-6] * 3
+    assert c.settling_constant(table, "y2", starts, offsets=(5e-9, 45e-9), spacing=5e-9) == pytest.approx(12, rel=0.02)
+    with pytest.raises(MeasurementError):
+        c.settling_constant(table, "y2", starts, offsets=(5e-9,), spacing=5e-9)
 
 
 def test_settling_constant_needs_steps():
     table = exponential_table(12e-9, size=1e-4)
     with pytest.raises(MeasurementError):
-        c.settling_constant(table, "y2", [1e-6] * 3, offset=5e-9, spacing=5e-9)
+        c.settling_constant(table, "y2", [1e-6] * 3, offsets=(5e-9,), spacing=5e-9)
 
 
 def test_slew_rate_of_a_ramp_skips_the_kick():
