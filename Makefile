@@ -84,26 +84,15 @@ $(SEQUENCER): rtl/test_sequencer.sv
 	iverilog -g2012 -Wall -o $@ $<
 	yosys -q -p "read_slang $<; synth -top test_sequencer; check -assert"
 
-# What CI runs; the pending list is printed whatever the verdict. The drawn
-# cells' configurations run beside the modulator's at a lower priority, so
-# that they take the cores its runs leave free (its stress run ends alone);
-# their logs are printed after it. Each configuration writes only its own
-# folder under build/signoff, so the order of the runs changes no figure.
-DRAWN_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-
+# What CI runs; the pending list is printed whatever the verdict. The
+# configurations run one after another. Run beside the modulator's at a
+# lower priority, the drawn cells' gained nothing that could be told from the
+# machine's own changes of speed (design notes 4.7).
 test: rtl model layout stress pytest
-	@status=0; pids=""; mkdir -p build/test; \
-	for config in $(DRAWN_CONFIGS); do \
-		nice -n 10 $(SIGNOFF) run $$config > build/test/$$(basename $$config .toml).log 2>&1 & \
-		pids="$$pids $$!"; \
-	done; \
-	echo "---- $(SIGNOFF) run $(CONFIG) ----"; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	set -- $$pids; \
-	for config in $(DRAWN_CONFIGS); do \
-		wait $$1 || status=1; shift; \
+	@status=0; \
+	for config in $(CONFIGS); do \
 		echo "---- $(SIGNOFF) run $$config ----"; \
-		cat build/test/$$(basename $$config .toml).log; \
+		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; \
 	cat signoff/pending; \

@@ -104,6 +104,23 @@ Each failure met during design is listed with its cause and fix.
   saves only device terminals, from a list that make builds from the
   netlist, and takes 20 ps steps only at power-up and from the release of
   RST_N onwards.
+- The DC characterisation at ss_cold and -0.5 FS stopped with "only 2 steps
+  of y2 gave a settling constant" in the two-core runs of 4cb175e and
+  71005fa, so that DC run gave no figure. The constant is read from three
+  points 30 ns, 45 ns and 60 ns into each large step of y2, and at ss_cold
+  four of that schedule's six large steps still slewed there (ratios of
+  1.02 to 1.12). A step that still slews is now read again 60 ns and then
+  90 ns into its phase, with a test on a ramp that turns into an
+  exponential. On the tables of the 71005fa run, every other run's constant
+  but three stayed the same to 0.01 ns; tt at 0 FS read 16.97 ns against
+  16.77 ns, sample 2 at tt 16.11 ns against 17.15 ns, and the full
+  characterisation at ss_cold 33.5 ns against 63.0 ns. The constant still
+  spreads from 14 ns to 76 ns between runs and corners, which was not
+  looked into further.
+- With the extraction sorted (section 2.6), the stress run on KLU took more
+  than 95 minutes at ff_hot against 22.6 before, and with it the CI run
+  passed its 120 minutes. Section 4.7 gives the runs; the stress bench now
+  uses the default solver.
 
 2.5 Overload, reset and mismatch
 --------------------------------
@@ -951,6 +968,111 @@ The first two DC runs of that partial run took the same Newton iterations
 as the runs of the same decks built in another clone (192,165 at tt and
 +0.5 FS, with 8,761 rejected points in both), as the sorted extractions of
 section 2.6 lead one to expect.
+
+4.7 The stress run on KLU, and the two-core run
+-----------------------------------------------
+
+The clean-clone CI run of 4cb175e stopped at its 120-minute limit inside the
+modulator configuration. Each bench was then timed on this machine, one run
+to a core with up to five other runs on the machine. The settling run at
+ss_cold took 265 CPU s, the DC runs 427 s (ff_hot) to 554 s (ss_cold) in the
+partial two-core run of 4cb175e, and the stress run at ff_hot was stopped
+unfinished after 95 minutes. The same stress deck built from commit 01718a7,
+run beside it, took 22.6 minutes (1,340 CPU s) and gave the same figures
+(2.0556 V, 0.2887 V, 0.0906 V). The two decks differ only in the order of
+the extracted elements, which the layout scripts now sort (section 2.6).
+
+The first microseconds of the ramp, each run to its own stop time with
+``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Span
+     - Newton iterations
+     - Accepted points
+     - CPU s
+   * - 01718a7 order, KLU
+     - 1 us
+     - 22,028
+     - 9,456
+     - 71.5
+   * - Sorted order, KLU
+     - 1 us
+     - 102,634
+     - 10,499
+     - 313.1
+   * - Sorted order, KLU
+     - 2 us
+     - 456,681
+     - 24,367
+     - 1,093.2
+   * - Sorted order, KLU, abstol 1e-10 and vntol 1e-5
+     - 1 us
+     - 35,395
+     - 9,603
+     - 96.4
+   * - Sorted order, default solver
+     - 1 us
+     - 21,921
+     - 9,457
+     - 81.4
+   * - 01718a7 order, KLU
+     - 16 cycles
+     - 96,306
+     - 25,105
+     - 295.4
+
+With the sorted netlist, KLU left Newton taking about ten iterations a
+point through the supply ramp, where the default solver took about two. Why the
+element order does this was not traced. The whole-circuit benches, at
+abstol 1e-10 and vntol 1e-5, were barely touched: the DC run at tt and
++0.5 FS took 192,165 Newton iterations in the sorted order and 192,158 in
+that of 01718a7. The stress row stands after every DC and test-mode run in
+the locked rows, so on two workers its run starts about three quarters of
+the way through and ends alone; at more than 95 minutes it explains the
+time-out by itself.
+
+The stress bench now runs on the default solver. Its whole run at ff_hot
+on the sorted netlist took 1,438 CPU s (443,036 Newton iterations,
+160,885 accepted and 2,789 rejected points, against 161,153 points on KLU in
+01718a7's order), and the stress script read the same twelve figures to the
+fourth decimal as the run of 01718a7: 2.0556 V of gate voltage, 0.2887 V of
+well forward bias, 0.0906 V beyond a rail, and the others.
+
+Two more cuts went into the same commit (71005fa):
+
+- A DC run counts its 256 cycles from cycle 18 in place of 32. RST_N rises
+  a quarter period into cycle 16 and leaves both integrators cleared, and
+  the mean error over the counted cycles is four times the change of y1
+  across them divided by 256 wherever the count starts, so the 14 cycles
+  before it bought nothing. That is 182 whole-circuit cycles, about 5 CPU
+  minutes. The DC run at tt and -0.5 FS gave a mean error of 0 and a
+  density difference of 0 (``signoff sim ... modulator --corner tt --at
+  vin_fs=-0.5``).
+- ``make test`` ran the drawn cells' three configurations beside the
+  modulator's, at nice 10, so that they would take the core that the
+  modulator's runs leave free. In the two-core run of 811e527 the DC runs
+  took 2.7 ms to 3.4 ms a Newton iteration at tt (491.9 s for 182,822
+  iterations in one, 629.0 s for 185,250 in another), against 2.34 ms in
+  the serial two-core run of 4cb175e (448.9 s for 192,165). The slowest
+  of them ran after the drawn cells' runs had ended, so the machine itself
+  ran slower that hour, and how much of the rise the four processes on two
+  cores made could not be told apart. The configurations run one after
+  another again, as in 4cb175e, from commit dcd735a; that order was not
+  rerun on two cores.
+
+One cut was tried and not committed. The settling bench's second
+transient, which only gives the settled value of each step, took 58,024
+Newton iterations at reltol 2e-4. At reltol 1e-3 it took 26,874 and moved
+the held steps by up to 49 uV, and the settling time of one step at ss_hot
+from 126.4 ns to 143.9 ns; at 5e-4 it took 39,037 with the times at ss_cold
+within 0.05 ns, but saves only 23 s a run, and the settling runs come
+after the stress run in the run order, so neither shortens the run. PWL
+markers every 1 ns in the timed phases, with 10 ns and 40 ns steps
+elsewhere, took 64,949 and 71,586 iterations in the first transient
+against 53,154.
 
 5. Corner crossings
 ===================

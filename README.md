@@ -112,7 +112,7 @@ The two commands below do all set-up.
 | Command | Action |
 |---|---|
 | `make` | Builds the sequencer, the model and the layouts and runs the typical-corner modulator bench, printing its figures |
-| `make test` | What CI runs: builds from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/ (the drawn cells' beside the modulator's, at a lower priority, their logs printed after it) and prints signoff/pending |
+| `make test` | What CI runs: builds from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 `make` ends with the status of `signoff sim`. `make speed` records the CPU
 time per whole-circuit cycle at tt and ss_cold, `make crossings` runs each
