@@ -1060,7 +1060,7 @@ Two more cuts went into the same commit (71005fa):
   of them ran after the drawn cells' runs had ended, so the machine itself
   ran slower that hour, and how much of the rise the four processes on two
   cores made could not be told apart. The configurations run one after
-  another again, as in 4cb175e, from commit dcd735a; that order was not
+  another again, as in 4cb175e, from commit 8ee1d65; that order was not
   rerun on two cores.
 
 One cut was tried and not committed. The settling bench's second
