@@ -1063,6 +1063,27 @@ Two more cuts went into the same commit (71005fa):
   another again, as in 4cb175e, from commit 8ee1d65; that order was not
   rerun on two cores.
 
+The clean-clone ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` of
+811e527, with an empty HOME, started at 09:18 with nothing else running on
+the machine but a short script at times. The drawn cells' three
+configurations reached SIGNOFF PASS beside it. The 17 modulator runs ended
+at 10:34 (76 minutes), the four test-mode runs took 581 s to 686 s of
+wall time each, and the stress run started at 10:56, 98 minutes in. When
+this record was written at 11:15 the stress run had not ended, so
+no verdict, wall time or CPU time of the whole run is recorded. From the
+stress run's start the run needs at least its 24 minutes and the faults'
+four characterisations, and the other core still had the settling,
+start-up, power, flow and smaller runs, about 35 minutes at the earlier
+rates, so it would take at least 125 minutes on two cores of this machine
+in that hour, and likely nearer 140. The machine ran 15% to 45% slower a
+Newton iteration that hour than in the partial run of 4cb175e (2.69 ms to
+3.40 ms against 2.34 ms at tt), so the same run at the earlier rate would
+take about 115 minutes (an estimate, not a run). The 100 minutes of ci_cpu_time are not met. With
+the stress run mended, the DC and test-mode runs hold the time: they stand
+before the stress row in the locked rows, and on two cores, with the
+build and the full characterisations, they took the first 76 and the next
+22 minutes.
+
 One cut was tried and not committed. The settling bench's second
 transient, which only gives the settled value of each step, took 58,024
 Newton iterations at reltol 2e-4. At reltol 1e-3 it took 26,874 and moved
