@@ -25,9 +25,10 @@ RTEST TESTS TEST 50
 
 * The default solver with 20 ps steps at the edges. With the extraction in
 * its sorted order, KLU leaves Newton taking about ten iterations a point
-* through the supply ramp (the cause was not traced): at ff_hot the first 1 us took
-* 102,634 iterations on KLU against 21,921 on the default solver, and the
-* whole run on KLU passed 90 minutes (design notes 4.7).
+* through the supply ramp (the cause was not traced): at ff_hot the first
+* 1 us took 102,634 iterations on KLU against 21,921 on the default solver,
+* and the whole run on KLU was stopped unfinished after 95 minutes (design
+* notes 4.7).
 .control
 tran 2n 21.875u
 write stress.raw
