@@ -326,68 +326,149 @@ def integrator_figures(table, fitted, period=PERIOD, single_input=False):
 # Comparator
 # ------------------------------------------------------------------------------
 
-# 2 mV steps within +/-12 mV, where nominal offsets lie, and wider steps out to
-# +/-64 mV, so that a mismatch sample with a large offset is still read
-STAIR_STEP = 2e-3
-STAIR_FINE = 12e-3
-STAIR_COARSE = (16e-3, 24e-3, 32e-3, 48e-3, 64e-3)
+# y2 is held at a level for two decisions, then moves in the integrating phase
+# to the level under test, which the next rising edge decides. 0.3 V is the
+# usual size of y2 and 0.9 V its largest in normal operation (0.8 FS in).
+HELD_USUAL = (-0.3, 0.3)
+HELD_LARGEST = (-0.9, 0.9)
+HOLD_DECISIONS = 2
+MOVE_TIME = 60e-9
+SEARCH_SPAN = 0.128
+SEARCH_STEPS = 9
 COMPARATOR_RELEASE = 6
+READ_AT = 0.3
 
 
-def staircase():
-    """Input levels, one a cycle, up from -64 mV to +64 mV and down again."""
-    count = int(round(2 * STAIR_FINE / STAIR_STEP)) + 1
-    fine = -STAIR_FINE + STAIR_STEP * np.arange(count)
-    coarse = np.array(STAIR_COARSE)
-    rising = np.concatenate([-coarse[::-1], fine, coarse])
-    return np.concatenate([rising, rising[::-1]])
+def trial_cycles(count, first=COMPARATOR_RELEASE + 2):
+    """Cycle of each trial's decision under test; its held decisions come just before it."""
+    return first + (HOLD_DECISIONS + 1) * np.arange(count) + HOLD_DECISIONS
 
 
-def thresholds(levels, decisions):
-    """Offset and full hysteresis width from the decisions on a staircase.
+def bisection(held, decisions, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Levels under test and the bracket of the threshold after each held level.
 
-    Going up, the threshold lies halfway between the last level decided low
-    and the first decided high; going down, the other way round."""
-    levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions)
-    if len(levels) != len(decisions) or len(levels) < 4:
-        raise MeasurementError("staircase and decisions differ in length or are too short")
-    turn = int(np.argmax(levels))
-    crossings = []
-    for part, rising in ((slice(0, turn + 1), True), (slice(turn, None), False)):
-        level, decision = levels[part], decisions[part]
-        wanted = 1 if rising else 0
-        changed = np.flatnonzero(decision == wanted)
-        if len(changed) == 0 or changed[0] == 0 or np.any(decision[changed[0]:] != wanted):
-            direction = "rising" if rising else "falling"
-            raise MeasurementError(f"no single clean switch on the {direction} staircase")
-        first = changed[0]
-        crossings.append(0.5 * (level[first - 1] + level[first]))
-    up, down = crossings
-    return {"offset_v": 0.5 * (up + down), "hysteresis_v": up - down}
+    The trials take the held levels in turn, steps rounds of them, and each
+    halves its own bracket, from -span to +span. A high decision puts the
+    threshold below the level tested. Decisions left out give the levels so
+    far."""
+    held = list(held)
+    low, high = [-span] * len(held), [span] * len(held)
+    levels = []
+    for index, decision in enumerate(decisions):
+        if index >= len(held) * steps:
+            raise MeasurementError(f"{len(decisions)} decisions for {len(held) * steps} trials")
+        which = index % len(held)
+        level = 0.5 * (low[which] + high[which])
+        levels.append(level)
+        if decision:
+            high[which] = level
+        else:
+            low[which] = level
+    return levels, low, high
 
 
-def comparator(header, netlist, folder, vdd, period=PERIOD):
-    levels = staircase()
-    first = COMPARATOR_RELEASE + 2
+def threshold_sources(held, period=PERIOD, steps=SEARCH_STEPS):
+    """PWL sources of the reset, the held level and the two weights that move
+    the input to its level under test, alternate trials taking alternate
+    weights, with the read time of each trial and the stop time."""
+    count = len(held) * steps
+    tests = trial_cycles(count)
     release = COMPARATOR_RELEASE * period + period / 4
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        when = (first + index - 1) * period + 0.75 * period
-        points += [(when, levels[index - 1]), (when + 1e-9, levels[index])]
-    body = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
-    sources = (f"VRST RS01 0 PWL(0 0 {release:.6e} 0 {release + 1e-9:.6e} 1)\n"
-               f"VDIFF DIFF 0 PWL({body})")
-    stop = (first + len(levels)) * period
-    text = assemble("comparator_offset.sp", header, netlist,
-                    {"STIMULUS": sources, "RUN": f"tran 10n {stop:.6e}"})
-    run(text, folder, "comparator")
-    table = read_table(Path(folder) / "comparator.txt")
-    # BS is valid 40 ns after CLK rises and holds until the next rising edge
-    read = sample(table, "bs", (np.arange(first, first + len(levels)) + 0.5) * period)
-    undecided = np.abs(read - vdd / 2) < 0.25 * vdd
-    if np.any(undecided):
-        raise MeasurementError(f"BS is {read[undecided][0]:.3f} V on the staircase, neither 0 nor 1")
-    return thresholds(levels, (read > vdd / 2).astype(int))
+    levels = [held[index % len(held)] for index in range(count)]
+    held_points = [(0.0, levels[0])]
+    weights = ([(0.0, 0.0)], [(0.0, 0.0)])
+    for index, cycle in enumerate(tests):
+        # in before the last held decision's phase 2, out after the test's
+        arrive = (cycle - 0.5) * period + 1e-9
+        leave = (cycle + 0.5) * period + 1e-9
+        weights[index % 2].extend([(arrive, 0.0), (arrive + MOVE_TIME, 1.0),
+                                   (leave, 1.0), (leave + MOVE_TIME, 0.0)])
+        if index + 1 < count:
+            # the held level changes while the weight holds the level under test
+            when = (cycle + 0.2) * period
+            held_points += [(when, levels[index]), (when + 1e-9, levels[index + 1])]
+
+    def pwl(name, node, points):
+        body = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+        return f"{name} {node} 0 PWL({body})"
+
+    lines = [f"VRST RS01 0 PWL(0 0 {release:.6e} 0 {release + 1e-9:.6e} 1)",
+             pwl("VHELD", "HELD", held_points), pwl("VMOVEA", "MOVEA", weights[0]),
+             pwl("VMOVEB", "MOVEB", weights[1]), "VTESTA TESTA 0 0", "VTESTB TESTB 0 0"]
+    reads = (tests + READ_AT) * period
+    return "\n".join(lines), reads, (tests[-1] + 1) * period
+
+
+def threshold_search(held, reads, stop, vdd, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Control lines that run the bisection in one transient: the run stops
+    after each decision under test, reads BS, and sets the next trial's level
+    on the weight that is idle."""
+    count = len(held) * steps
+    lines = [f"let half = {vdd / 2:.6g}"]
+    for which in range(len(held)):
+        lines += [f"let low{which} = {-span:.6g}", f"let high{which} = {span:.6g}", f"let at{which} = 0"]
+    lines += [f"stop when time > {reads[0]:.6e}", f"tran 10n {stop:.6e}"]
+    for index in range(count):
+        which = index % len(held)
+        lines += [f"let level_{index} = at{which}",
+                  f"let decision_{index} = v(bs)[length(v(bs)) - 1] gt half",
+                  f"print level_{index} decision_{index}",
+                  f"if decision_{index}", f"  let high{which} = at{which}", "else", f"  let low{which} = at{which}",
+                  "end", f"let at{which} = (low{which} + high{which}) / 2", "delete all"]
+        if index + 1 < count:
+            following = (index + 1) % len(held)
+            lines += [f'set level = "$&at{following}"', f"alter vtest{'ab'[(index + 1) % 2]} dc = $level",
+                      f"stop when time > {reads[index + 1]:.6e}"]
+        lines.append("resume")
+    return "\n".join(lines)
+
+
+def threshold_figures(table, log, held, vdd, period=PERIOD, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Threshold after each held level, from BS on the decision cycles, with
+    the levels that the run printed checked against the bisection's."""
+    held = list(held)
+    count = len(held) * steps
+    tests = trial_cycles(count)
+    read = sample(table, "bs", (tests + READ_AT) * period)
+    kept = sample(table, "bs", (tests - 1 + READ_AT) * period)
+    for values in (read, kept):
+        undecided = np.abs(values - vdd / 2) < 0.25 * vdd
+        if np.any(undecided):
+            raise MeasurementError(f"BS is {values[undecided][0]:.3f} V on a decision, neither 0 nor 1")
+    decisions = read > vdd / 2
+    for index, value in enumerate(kept > vdd / 2):
+        if value != (held[index % len(held)] > 0):
+            raise MeasurementError(f"trial {index} decided {int(value)} on its held level of "
+                                   f"{held[index % len(held)]:+.3f} V")
+    levels, low, high = bisection(held, decisions, span, steps)
+    shown = printed(log, [f"level_{index}" for index in range(count)], positive=False)
+    for index, level in enumerate(levels):
+        if abs(shown[f"level_{index}"] - level) > 1e-6:
+            raise MeasurementError(f"trial {index} tested {shown[f'level_{index}']:+.6f} V, not {level:+.6f} V")
+    found = {}
+    for which, level in enumerate(held):
+        if low[which] <= -span or high[which] >= span:
+            raise MeasurementError(f"the threshold after {level:+.3f} V lies outside +/-{span:g} V")
+        found[level] = 0.5 * (low[which] + high[which])
+    return found
+
+
+def comparator(header, netlist, folder, vdd, period=PERIOD, held=HELD_USUAL):
+    """Thresholds after each held level, the offset and hysteresis after the
+    usual swing, and the pull toward the previous decision for each size."""
+    sources, reads, stop = threshold_sources(held, period)
+    text = assemble("comparator_threshold.sp", header, netlist,
+                    {"STIMULUS": sources, "RUN": threshold_search(held, reads, stop, vdd)})
+    log = run(text, folder, "comparator")
+    found = threshold_figures(read_table(Path(folder) / "comparator.txt"), log, held, vdd, period)
+    sizes = sorted({abs(level) for level in held})
+    missing = [size for size in sizes if -size not in found or size not in found]
+    if missing or HELD_USUAL[1] not in sizes:
+        raise MeasurementError(f"held levels {held} do not come in pairs that include +/-{HELD_USUAL[1]:g} V")
+    usual = HELD_USUAL[1]
+    pulls = {size: 0.5 * (found[-size] - found[size]) for size in sizes}
+    return {"thresholds_v": found, "offset_v": 0.5 * (found[-usual] + found[usual]),
+            "hysteresis_v": found[-usual] - found[usual], "pull_v": pulls}
 
 
 # ------------------------------------------------------------------------------
@@ -397,7 +478,7 @@ def comparator(header, netlist, folder, vdd, period=PERIOD):
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.M)
 
 
-def printed(text, names):
+def printed(text, names, positive=True):
     """Values that ngspice printed as 'name = value'; the last of each counts."""
     found = {}
     for name, value in PRINTED.findall(text):
@@ -409,9 +490,9 @@ def printed(text, names):
     if missing:
         raise MeasurementError(f"ngspice printed no {', '.join(missing)}")
     values = {name: found[name] for name in names}
-    bad = [name for name, value in values.items() if not np.isfinite(value) or value <= 0]
+    bad = [name for name, value in values.items() if not np.isfinite(value) or (positive and value <= 0)]
     if bad:
-        raise MeasurementError(f"{', '.join(bad)} not a positive number")
+        raise MeasurementError(f"{', '.join(bad)} not a {'positive' if positive else 'finite'} number")
     return values
 
 

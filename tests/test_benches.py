@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from iwami_sigma import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, modulator_bench, startup, testmode
+from iwami_sigma import COUNTED_CYCLES, FIRST_COUNTED_CYCLE, PERIOD, comparator_bench, modulator_bench, startup, testmode
 from iwami_sigma.speed import cpu_seconds
 
 from test_bitstream import square_table
@@ -48,6 +48,23 @@ def test_modulator_without_input_or_settings_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VIN_FS", "0.5")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert modulator_bench.main() != 0
+
+
+@pytest.mark.parametrize("usual, largest", [(0.003, -0.007), (-0.007, 0.003)])
+def test_comparator_figures_take_the_largest_shift_in_either_order(usual, largest):
+    found = {"thresholds_v": {-0.3: 0.0042, 0.3: -0.0018, -0.9: 0.0105, 0.9: -0.0121},
+             "pull_v": {0.3: usual, 0.9: largest}, "offset_v": 0.0012}
+    values = comparator_bench.figures(found)
+    assert values["pull_max_mv"] == pytest.approx(7.0)
+    assert values["pull_after_300_mv"] == pytest.approx(1e3 * usual)
+    assert values["threshold_after_minus_900_mv"] == pytest.approx(10.5)
+    assert values["threshold_after_plus_300_mv"] == pytest.approx(-1.8)
+    assert values["offset_mv"] == pytest.approx(1.2)
+
+
+def test_comparator_without_settings_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert comparator_bench.main() != 0
 
 
 def test_cpu_time_from_log():

@@ -324,51 +324,160 @@ def test_plateau_needs_a_resting_output():
 # Comparator
 # ------------------------------------------------------------------------------
 
-def decisions(levels, offset, width):
-    state, out = 0, []
-    for level in levels:
-        threshold = -offset + (-width / 2 if state else width / 2)
-        state = int(level > threshold)
-        out.append(state)
-    return np.array(out)
+HELD = c.HELD_USUAL + c.HELD_LARGEST
 
 
-@pytest.mark.parametrize("offset, width", [(2.2e-3, 0.0), (-4.1e-3, 3e-3), (0.6e-3, 6e-3)])
-def test_thresholds_read_offset_and_hysteresis(offset, width):
-    levels = c.staircase()
-    found = c.thresholds(levels, decisions(levels, offset, width))
-    # the switch lies halfway between two levels, so within half a step
-    assert found["offset_v"] == pytest.approx(-offset, abs=c.STAIR_STEP / 2 + 1e-9)
-    assert found["hysteresis_v"] == pytest.approx(width, abs=c.STAIR_STEP + 1e-9)
+def model_decisions(held, thresholds, count=None):
+    """Decisions of a comparator whose threshold after each held level is
+    known, on the levels that the bisection asks for."""
+    count = len(held) * c.SEARCH_STEPS if count is None else count
+    decided = []
+    for index in range(count):
+        levels, _, _ = c.bisection(held, decided + [0])
+        decided.append(levels[index] > thresholds[index % len(held)])
+    return decided
 
 
-@pytest.mark.parametrize("offset", [14e-3, -14e-3, 40e-3, -40e-3])
-def test_thresholds_read_a_large_offset_on_the_coarse_steps(offset):
-    levels = c.staircase()
-    found = c.thresholds(levels, decisions(levels, offset, 0.0))
-    # the coarse steps are at most 16 mV apart, and the sign must follow
-    assert found["offset_v"] == pytest.approx(-offset, abs=8e-3 + 1e-9)
-    assert np.sign(found["offset_v"]) == -np.sign(offset)
+@pytest.mark.parametrize("thresholds", [(0.0412, -0.0388, 0.0456, -0.0433), (-0.0061, -0.0143, 0.1003, -0.1196)])
+def test_bisection_brackets_each_threshold(thresholds):
+    _, low, high = c.bisection(HELD, model_decisions(HELD, thresholds))
+    for which, threshold in enumerate(thresholds):
+        assert low[which] < threshold <= high[which]
+        assert high[which] - low[which] == pytest.approx(2 * c.SEARCH_SPAN / 2 ** c.SEARCH_STEPS)
 
 
-def test_staircase_rises_and_falls_symmetrically():
-    levels = c.staircase()
-    turn = int(np.argmax(levels))
-    assert np.all(np.diff(levels[:turn + 1]) > 0) and np.all(np.diff(levels[turn + 1:]) < 0)
-    assert np.array_equal(levels[turn + 1:], levels[:turn + 1][::-1])
-    assert levels[0] == pytest.approx(-0.064) and levels[turn] == pytest.approx(0.064)
-    assert np.allclose(levels[:turn + 1], -levels[:turn + 1][::-1])
-
-
-def test_thresholds_refuse_no_switch_or_chatter():
-    levels = c.staircase()
+def test_bisection_halves_from_the_middle_and_refuses_extra_decisions():
+    levels, _, _ = c.bisection((-0.3, 0.3), [1, 0, 0, 1])
+    assert levels == pytest.approx([0.0, 0.0, -0.064, 0.064])
     with pytest.raises(MeasurementError):
-        c.thresholds(levels, np.zeros(len(levels), dtype=int))
-    chatter = decisions(levels, 0.0, 0.0)
-    chatter[len(levels) // 4] ^= 1
-    chatter[len(levels) // 4 + 2] ^= 1
-    with pytest.raises(MeasurementError):
-        c.thresholds(levels, chatter)
+        c.bisection((-0.3, 0.3), [0] * (2 * c.SEARCH_STEPS + 1))
+
+
+def weights_at(sources, node, times):
+    """A PWL source of the text evaluated at the given times."""
+    line = next(line for line in sources.splitlines() if line.split()[1] == node)
+    values = [float(word) for word in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return np.interp(times, values[0::2], values[1::2])
+
+
+def test_threshold_sources_hold_then_move_in_the_integrating_phase():
+    held = (-0.3, 0.3)
+    sources, reads, stop = c.threshold_sources(held)
+    tests = c.trial_cycles(len(held) * c.SEARCH_STEPS)
+    decided = tests * c.PERIOD - 1e-9
+    first, second = weights_at(sources, "MOVEA", decided), weights_at(sources, "MOVEB", decided)
+    # each decision under test sees one weight in full, alternate trials the other
+    assert np.allclose(first[0::2], 1) and np.allclose(first[1::2], 0)
+    assert np.allclose(second[1::2], 1) and np.allclose(second[0::2], 0)
+    for held_decision in (decided - c.PERIOD, decided - 2 * c.PERIOD):
+        assert np.allclose(weights_at(sources, "MOVEA", held_decision) + weights_at(sources, "MOVEB", held_decision), 0)
+        assert np.allclose(weights_at(sources, "HELD", held_decision), [held[i % 2] for i in range(len(tests))])
+    # the move starts in the phase before the decision and lasts 60 ns
+    start = (tests[0] - 0.5) * c.PERIOD + 1e-9
+    assert weights_at(sources, "MOVEA", [start - 1e-9, start + 30e-9, start + 60e-9]) == pytest.approx([0, 0.5, 1])
+    assert np.all(reads > tests * c.PERIOD + 40e-9) and np.all(reads < (tests + 0.5) * c.PERIOD)
+    assert stop > reads[-1]
+
+
+def test_threshold_search_reads_every_trial_and_sets_the_idle_weight():
+    held = (-0.3, 0.3)
+    sources, reads, stop = c.threshold_sources(held)
+    text = c.threshold_search(held, reads, stop, 1.8)
+    count = len(held) * c.SEARCH_STEPS
+    assert text.count("stop when time >") == count
+    assert text.count("print level_") == count
+    assert text.count("alter vtestb") == count // 2 and text.count("alter vtesta") == count // 2 - 1
+    assert "let half = 0.9" in text
+
+
+def bs_table(held, thresholds, vdd=1.8, hold_wrong=None):
+    """BS of a comparator with known thresholds, sampled at every read."""
+    count = len(held) * c.SEARCH_STEPS
+    decided = model_decisions(held, thresholds)
+    tests = c.trial_cycles(count)
+    time = np.arange(0, (tests[-1] + 1) * c.PERIOD, 5e-9)
+    bs = np.zeros_like(time)
+    for index, cycle in enumerate(tests):
+        for offset, value in ((-2, held[index % len(held)] > 0), (-1, held[index % len(held)] > 0),
+                              (0, decided[index])):
+            if hold_wrong == index and offset == -1:
+                value = not value
+            inside = (time >= (cycle + offset) * c.PERIOD + 30e-9) & (time < (cycle + offset + 1) * c.PERIOD)
+            bs[inside] = vdd * value
+    levels, _, _ = c.bisection(held, decided)
+    log = "\n".join(f"level_{index} = {level:.6e}" for index, level in enumerate(levels))
+    return {"time": time, "bs": bs}, log
+
+
+def test_threshold_figures_find_known_thresholds():
+    thresholds = (0.0412, -0.0388, 0.0205, -0.0451)
+    table, log = bs_table(HELD, thresholds)
+    found = c.threshold_figures(table, log, HELD, 1.8)
+    for level, threshold in zip(HELD, thresholds):
+        assert found[level] == pytest.approx(threshold, abs=c.SEARCH_SPAN / 2 ** c.SEARCH_STEPS)
+
+
+def test_threshold_figures_refuse_a_wrong_held_decision_a_wrong_level_or_a_far_threshold():
+    thresholds = (0.01, -0.01)
+    table, log = bs_table(c.HELD_USUAL, thresholds, hold_wrong=3)
+    with pytest.raises(MeasurementError, match="held level"):
+        c.threshold_figures(table, log, c.HELD_USUAL, 1.8)
+    table, log = bs_table(c.HELD_USUAL, thresholds)
+    with pytest.raises(MeasurementError, match="tested"):
+        c.threshold_figures(table, log.replace("level_5 =", "level_5 = 1e-3 \nlevel_5_old ="), c.HELD_USUAL, 1.8)
+    with pytest.raises(MeasurementError, match="printed no"):
+        c.threshold_figures(table, log.replace("level_7 =", "levels ="), c.HELD_USUAL, 1.8)
+    table, log = bs_table(c.HELD_USUAL, (0.2, -0.01))
+    with pytest.raises(MeasurementError, match="outside"):
+        c.threshold_figures(table, log, c.HELD_USUAL, 1.8)
+    table, log = bs_table(c.HELD_USUAL, thresholds)
+    table["bs"] = np.where(table["bs"] > 0, 0.9, 0.0)
+    with pytest.raises(MeasurementError, match="neither"):
+        c.threshold_figures(table, log, c.HELD_USUAL, 1.8)
+
+
+# An ideal latched comparator whose threshold moves by PULL toward its
+# previous decision about OFFSET, with an ideal clock and bias, to run the
+# threshold bench in ngspice on a known answer
+IDEAL_CELLS = """.subckt bias VDD VSS IBIAS VCMI IB1 IB2 IB3
+RB IBIAS VSS 10k
+RC VCMI VSS 1k
+RI IB3 VSS 10k
+.ends bias
+.subckt clock_gen VDD VSS CLK P1 P1B P2 P2B P1E P1EB P2E P2EB
+RE CLK P1E 10
+.ends clock_gen
+.subckt comparator VDD VSS INP INN CK RST_N OUT OUTB BS IB
+BD D VSS V = v(INP) - v(INN) - {offset} + {pull}*(2*v(BS)/{vdd} - 1)
+AIN [D] [DD] sense
+ACK [CK] [DCK] half
+AFF DD DCK NULL NULL DQ NULL flop
+.model sense adc_bridge(in_low=0 in_high=0)
+.model half adc_bridge(in_low={half} in_high={half})
+.model flop d_dff
+AOUT [DQ] [Q] out
+.model out dac_bridge(out_low=0 out_high=1)
+BQ BS VSS V = v(Q)*{vdd}
+ROUT OUT VSS 1k
+ROUTB OUTB VSS 1k
+.ends comparator
+"""
+
+
+@pytest.mark.parametrize("offset, pull", [(0.0113, 0.0231), (-0.0171, 0.0042)])
+def test_threshold_bench_finds_an_ideal_comparators_thresholds(tmp_path, offset, pull):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(IDEAL_CELLS.format(offset=offset, pull=pull, vdd=1.8, half=0.9))
+    found = c.comparator(header, netlist, tmp_path, 1.8, held=HELD)
+    step = c.SEARCH_SPAN / 2 ** c.SEARCH_STEPS
+    for level in HELD:
+        expected = offset + (pull if level < 0 else -pull)
+        assert found["thresholds_v"][level] == pytest.approx(expected, abs=step)
+    assert found["offset_v"] == pytest.approx(offset, abs=step)
+    assert found["hysteresis_v"] == pytest.approx(2 * pull, abs=2 * step)
+    assert found["pull_v"][0.9] == pytest.approx(pull, abs=step)
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,6 @@
-* Comparator threshold on a rising and a falling staircase, for the model
+* Comparator threshold after a held input, by bisection within one run
 * ------------------------------------------------------------------------------
-* comparator_offset.sp    Comparator offset and hysteresis at its clock
+* comparator_threshold.sp    Comparator threshold after held inputs
 * ------------------------------------------------------------------------------
 
 .param period = 390.625n
@@ -22,17 +22,21 @@ RCLK  CLKS CLK 50
 BRST  RSTS 0 V = v(RS01)*v(SUP)
 RRST  RSTS RST_N 50
 
-* Differential input about VCM, as the second integrator's output sits,
-* through about the output resistance of the op-amp at its held level
+* ------------------------------------------------------------------------------
+* Input
+* ------------------------------------------------------------------------------
+* The held level and the two levels under test, which the run sets between
+* decisions, are mixed by weights that move over 60 ns in the integrating
+* phase, as y2 moves. The source impedance is about the output resistance of
+* ota2 holding y2, with the wire load of y2.
+*@STIMULUS
+BDIFF DIFF  0 V = v(HELD) + v(MOVEA)*(v(TESTA) - v(HELD)) + v(MOVEB)*(v(TESTB) - v(HELD))
 BINP  INPS  0 V = v(VCMS) + 0.5*v(DIFF)
 BINN  INNS  0 V = v(VCMS) - 0.5*v(DIFF)
 RINP  INPS  INP 1k
 RINN  INNS  INN 1k
-CINP  INP   0 0.5p
-CINN  INN   0 0.5p
-
-* reset release and the staircase, one level a cycle
-*@STIMULUS
+CINP  INP   0 20f
+CINN  INN   0 20f
 
 * ------------------------------------------------------------------------------
 * Comparator with its clock and loads
@@ -41,21 +45,24 @@ CINN  INN   0 0.5p
 XBIAS VDD 0 IBIAS VCMI IB1 IB2 IB3 bias
 XCLK  VDD 0 CLK P1 P1B P2 P2B P1E P1EB P2E P2EB clock_gen
 XCMP  VDD 0 INP INN P1E RST_N V VB BS IB3 comparator
-CV    V  0 200f
-CVB   VB 0 200f
-RBS   BS BSL 100
+CP1E  P1E 0 100f
+CV    V   0 200f
+CVB   VB  0 200f
+RBS   BS  BSL 100
 CBS   BSL 0 2p
 
 .options reltol=1e-3 klu
 
+* The run stops after each decision under test to set the next level. At
+* ss_cold ngspice reports the first stop as "Too many iterations without
+* convergence", a code left by the operating point at zero supply, which
+* needs gmin stepping. The run goes on normally.
 .control
-save v(bs) v(vdd)
+save v(bs)
 *@RUN
-let bs = v(bs)
-let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata comparator.txt bs supply
+wrdata comparator.txt v(bs)
 .endc
 
 .end
