@@ -51,7 +51,7 @@ CVB   VB  0 200f
 RBS   BS  BSL 100
 CBS   BSL 0 2p
 
-.options reltol=1e-3 klu
+.options reltol=1e-3
 
 * The run stops after each decision under test to set the next level. At
 * ss_cold ngspice reports the first stop as "Too many iterations without

@@ -98,8 +98,8 @@ CSP   sump    0       {csample}
 CSN   sumn    0       {csample}
 CWP   OUTP    0       50f
 CWN   OUTN    0       50f
-CCP   OUTP    0       10f
-CCN   OUTN    0       10f
+CCP   OUTP    0       35f $ comparator input pair
+CCN   OUTN    0       35f
 CXP   OUTP    0       {cshort}
 CXN   OUTN    0       {cshort}
 

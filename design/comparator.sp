@@ -12,29 +12,46 @@
 * ------------------------------------------------------------------------------
 * Preamplifier
 * ------------------------------------------------------------------------------
-XP1  IB   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vdsat for the tail
-XP2  TP   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=1    W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of IB, 1.25 uA tail
-XP3  DP   INP  TP   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.8 V input
-XP4  DN   INN  TP   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.8 V input
-XN1  DP   DP   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low gm for gain, output near 0.6 V
-XN2  DN   DN   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low gm for gain, output near 0.6 V
-XN22 DP   DN   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=0.7  nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cancels 70% of the diode gm
-XN23 DN   DP   VSS  VSS sky130_fd_pr__nfet_01v8     L=1    W=0.7  nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ cancels 70% of the diode gm
-XC1  DP   VSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ absorbs kickback with the other side starved
-XC2  DN   VSS  sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ absorbs kickback with the other side starved
+* Both stages have plain diode loads. An overdriven stage then leaves its
+* starved output a few hundred millivolts low rather than at VSS, and it
+* recovers well within the integrating phase. Cross-coupled or current-source
+* loads would pull the starved output to VSS.
+XP1  IB   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vdsat for the tails
+
+* First stage
+XP2  TA   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=1    W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 1.4 uA
+XP3  AP   INP  TA   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=32   nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 um2 for matching
+XP4  AN   INN  TA   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=32   nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 um2 for matching
+XN1  AP   AP   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=6    W=0.6  nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ strong inversion, gain about 2.5
+XN2  AN   AN   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=6    W=0.6  nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ strong inversion, gain about 2.5
+
+* Second stage
+* The pair is wired crossed, so DP falls as INP rises.
+XP24 TB   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=1    W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, about 0.9 uA
+XP25 DN   AP   TB   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=16   nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 um2 for matching
+XP26 DP   AN   TB   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=16   nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 um2 for matching
+XN25 DP   DP   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=8    W=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output near 0.7 V for the latch pair
+XN26 DN   DN   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=8    W=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output near 0.7 V for the latch pair
+
+* The bleeds and caps hold the starved output above 0.25 V under latch kickback
+XP27 DP   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=4    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 70 nA
+XP28 DN   IB   VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=4    W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 70 nA
+XC1  DP   VSS  sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ about 35 fF
+XC2  DN   VSS  sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ about 35 fF
 
 * ------------------------------------------------------------------------------
 * Latch clock
 * ------------------------------------------------------------------------------
 XP5  CKB  CK   VDD  VDD sky130_fd_pr__pfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail and four reset gates
 XN3  CKB  CK   VSS  VSS sky130_fd_pr__nfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC9  CKB  VSS  sky130_fd_pr__cap_mim_m3_1 W=3 L=3 $ about 20 fF, keeps CK edges from lifting CKB past VDD
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
 XP6  TL   CKB  VDD  VDD sky130_fd_pr__pfet_01v8     L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch
-XP7  XA   DP   TL   VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt for 0.7 V gates at 1.6 V
-XP8  XB   DN   TL   VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt for 0.7 V gates at 1.6 V
+XP7  XA   DP   TL   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt for 0.7 V gates, 1 um2 for matching
+XP8  XB   DN   TL   VDD sky130_fd_pr__pfet_01v8_lvt L=0.5  W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt for 0.7 V gates, 1 um2 for matching
 XP9  LN   LP   XA   VDD sky130_fd_pr__pfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP10 LP   LN   XB   VDD sky130_fd_pr__pfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4  LN   LP   VSS  VSS sky130_fd_pr__nfet_01v8     L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -61,6 +78,7 @@ XP12 RN   LP   VDD  VDD sky130_fd_pr__pfet_01v8     L=0.15 W=0.42 nf=1 ad=0.122 
 XN11 RN   LP   VSS  VSS sky130_fd_pr__nfet_01v8     L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP13 RST  RST_N VDD VDD sky130_fd_pr__pfet_01v8     L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN12 RST  RST_N VSS VSS sky130_fd_pr__nfet_01v8     L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC10 RST  VSS  sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ about 10 fF, keeps RST_N edges from lifting RST past VDD
 
 * Slow set and reset edges, and capacitance on Q and QB, keep the charge
 * that the latch devices inject on switching from lifting Q or QB past VDD

@@ -81,6 +81,28 @@ Each failure met during design is listed with its cause and fix.
   nodes brought every node within 30 mV of the rails.
 - MIM delay loads in the clock generator gave 19 ns of non-overlap at
   ss_cold and were removed.
+- Read after y2 had been held at +/-0.3 V for two decisions and then moved
+  in the integrating phase, the threshold moved toward the previous decision
+  by 39.25 mV at ss_cold, 23.25 mV at ss_hot, 18 mV at tt and 8.25 mV at
+  ff_hot, and the model with that hysteresis gave 65.18 dB at ss_cold and
+  67.76 dB at ss_hot. The staircase bench of that time stepped its input
+  2 mV a cycle, never overdrove the preamplifier, and read 2 mV. The
+  cross-coupled loads pulled the starved preamplifier output to VSS on every
+  large y2, and the 1.25 uA tail then recharged 100 fF through most of the
+  phase. The preamplifier is now two stages with plain diode loads, whose
+  starved outputs stay a few hundred millivolts above VSS and recover in
+  tens of nanoseconds. A 70 nA bleed and 35 fF on each latch input hold it
+  above 0.3 V under kickback at ff_hot, and 20 fF on CKB and 10 fF on RST
+  keep those nodes within 30 mV of the rails. The larger input pairs bring
+  the standard deviation of the offset of the comparator alone at tt from
+  8.1 mV to 6.1 mV (20 mismatch samples, schematic). The comparator bench
+  reads each threshold after held swings (section 7). Variants that failed
+  on the way, each on the comparator alone: one diode-loaded stage without
+  capacitors (kickback took DP and DN to -0.316 V at ff_hot), two stages
+  with W = 2 tails (15.13 uA at ff_hot against 15 uA), the second tail at
+  W = 1 with 4 um2 pairs (13.4 mV of offset spread), no bleeds (the starved
+  DN at 0.14 V after two held cycles at ff_hot) and 10 fF on CKB (30.3 mV
+  above VDD at ss_cold).
 
 2.4 Top level and benches
 -------------------------
@@ -156,9 +178,10 @@ Each failure met during design is listed with its cause and fix.
   of mismatch sample 3 at tt stopped with "no single clean switch on the
   rising staircase": BS stayed high on every level of the comparator bench's
   staircase, which then ran from -12 mV to +12 mV, so that sample's offset
-  lay beyond 12 mV (sample 2 read -7 mV). The staircase keeps its 2 mV steps
-  within +/-12 mV and adds levels at 16, 24, 32, 48 and 64 mV of each sign,
-  23 levels each way in place of 13.
+  lay beyond 12 mV (sample 2 read -7 mV). The staircase then kept its 2 mV
+  steps within +/-12 mV and added levels at 16, 24, 32, 48 and 64 mV of each
+  sign, 23 levels each way in place of 13. The threshold bench that replaced
+  it searches +/-128 mV.
 
 2.6 Layout
 ----------
@@ -233,7 +256,7 @@ measured it. All figures come from the schematic.
 2. Second run: 2.104 V, 0.259 V and 0.614 V. The comparator's preamplifier
    output on the starved side fell to -0.154 V under latch kickback with the
    input at full scale, and the stack nodes of the test-level terms in
-   integrator1 floated to -0.088 V. The preamplifier outputs now carry 100 fF,
+   integrator1 floated to -0.088 V. The preamplifier outputs were given 100 fF,
    the test-level terms are made by static gates, and the bench's own pins
    (IBIAS at power-up) are reported apart as pin_rail_excess_v.
 3. Third run: 2.095 V, 0.311 V and 0.120 V. At +/-1 FS the loop overloads,
@@ -1309,10 +1332,11 @@ Three short benches serve.
        a DC run)
      - first-integrator charge and hold, second-integrator gains and hold,
        slew, time constant, clamp levels
-   * - benches/comparator_offset.sp
-     - Comparator with its clock, on a staircase of 2 mV steps from -12 mV to
-       +12 mV, with levels at 16, 24, 32, 48 and 64 mV of each sign outside
-       it, up and back
+   * - benches/comparator_threshold.sp
+     - Comparator with its clock and loads. y2 is held at -0.3 V or +0.3 V
+       for two decisions, then moves over 60 ns in the integrating phase to
+       the level under test, and the run bisects each threshold to 0.25 mV
+       from +/-128 mV in nine trials (62 cycles)
      - offset and hysteresis
    * - benches/opamp_noise.sp
      - ota1 in its integrating network (.noise and .ac), and one Cs1 unit
