@@ -160,7 +160,7 @@ plots: model layout
 	$(PYTHON) -m iwami_sigma.plots --runs $(PLOT_RUNS) --out doc/plots
 
 # Each block's shortest bench at the corner crossings (recorded, not a gate)
-CROSSING_BENCHES := ron opamp_op stability bs_delay settling startup
+CROSSING_BENCHES := ron opamp_op stability bs_delay comparator settling startup
 
 crossings: rtl layout
 	@status=0; \

@@ -1171,8 +1171,14 @@ the crossing that gave it.
      - 107.9 deg
      - ff_hot_low
    * - bs_delay_ns
-     - 17.7 ns
+     - 18.1 ns
      - ss_cold_passive_low
+   * - comparator_ua (bs_delay)
+     - 14.8 uA
+     - ff_hot_passive_high
+   * - pull_max_mv (comparator)
+     - 0.5 mV
+     - ff_hot_low
    * - nonoverlap_min_ns
      - 2.44 ns
      - ff_cold_high
@@ -1186,7 +1192,10 @@ the crossing that gave it.
      - 5
      - ss_cold_passive_low, sf_cold
 
-Every block worked at every crossing. The one failure was the opamp_op
+The bs_delay and comparator benches were run at every crossing again with
+the two-stage preamplifier of section 2.3, and their rows above come from
+that run. The other rows are from the earlier run. Every block worked at
+every crossing. The one failure was the opamp_op
 fixture at ff_cold_high, which found no operating point (section 2.5), and
 after the mend it gave 65.4 dB and 0.525 V of margin there. No crossing
 became a row.

@@ -12,7 +12,8 @@ a review of the first cut, read as netlists, benches and run logs, added Q1
 to Q12. A review of the model, the drawn core and the datasheet, which also
 reran the clean-clone CI, the model over eight noise seeds, three other
 mismatch draws and the whole-circuit deck with seven simulator settings,
-added T1 to T21. No limit was eased for any of them. Cases T6 to T10, T12,
+added T1 to T21. A comparison of the comparator alone with the running loop
+added T22. No limit was eased for any of them. Cases T6 to T10, T12,
 T13 and T16 to T19 belong to the device-stress and offset work that is not
 done yet, and their rows say so.
 
@@ -340,3 +341,10 @@ signoff/iwami_sigma.toml.
      - The integrator bench holds each input through a group of steps and
        moves it only during a clear.
      - ``make agreement``, design notes section 7.4
+   * - T22
+     - After y2 held at 0.3 V, the comparator's threshold moved 39 mV toward
+       its previous decision at ss_cold, but the staircase bench read 2 mV.
+     - high
+     - Two-stage diode-loaded preamplifier, and a threshold bench after held
+       swings.
+     - comparator_memory, sndr_peak
