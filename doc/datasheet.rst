@@ -288,8 +288,8 @@ The figures in the table below come from the clean-clone CI run of the
 present design (``make test`` in .ci/run, verdict SIGNOFF OPEN for
 signoff/iwami_sigma.toml with only the rows of signoff/pending open) that
 the README's results table gives. The settling row of the first
-integrator's own configuration (signoff/integrator1.toml) gave 132.19 ns and
-149.20 ns in the same run. The minimum and maximum are taken over the
+integrator's own configuration (signoff/integrator1.toml) gave 132.22 ns and
+149.25 ns in the same run. The minimum and maximum are taken over the
 corners that the bench column names, and the typical figure is the one at
 tt where the run lists it. The source column says what was simulated:
 
@@ -328,9 +328,9 @@ tt where the run lists it. The source column says what was simulated:
      - modulator, tt
      - E
    * - Bitstream mean error at +0.5 FS with device mismatch, four samples
-     - 0
-     -
      - 0.0078
+     -
+     - 0.0156
      - FS
      - 0.03 max
      - modulator, tt
@@ -355,7 +355,7 @@ tt where the run lists it. The source column says what was simulated:
        after RST_N rises included
      - 132.1
      -
-     - 150.6
+     - 150.5
      - ns
      - 160 max
      - settling, ss_cold and ss_hot
@@ -370,7 +370,7 @@ tt where the run lists it. The source column says what was simulated:
      - E
    * - Total power from VDD, references and bias, converting 0.5 FS
      -
-     - 184.8
+     - 187.5
      -
      - uW
      - 500 max
@@ -429,26 +429,37 @@ tt where the run lists it. The source column says what was simulated:
    * - Differential phase margin of each op-amp in each phase
      - 67.7
      -
-     - 94.0
+     - 91.7
      - deg
      - 60 min
      - stability, all corners
      - S
    * - Common-mode phase margin of each op-amp
-     - 108.1
+     - 107.5
      -
      - 119.9
      - deg
      - 45 min
      - stability, all corners
      - S
+   * - Shift of the comparator threshold toward its previous decision, y2
+       held at +/-0.3 V or +/-0.9 V for two decisions and then moved within
+       the integrating phase
+     - 0
+     -
+     - 0.25
+     - mV
+     - 5 max
+     - comparator, all corners
+     - S
 
 The mean error counts in steps of one bit in 256 cycles, 0.0078 FS. The
-op-amp fixture carries the integrator's output clamp, whose device mismatch
-adds to the input offset with mismatch (3.36 mV before the clamp was in the
-fixture). On their extracted layouts, ota1 gave 65.8 dB of gain at ss_cold
-and 66.1 dB at ff_hot in the drawn cells' own configurations of the same
-run.
+comparator bench bisects each threshold to 0.25 mV, so a shift of 0.25 mV is
+one step of its search. The op-amp fixture carries the integrator's output
+clamp, whose device mismatch adds to the input offset with mismatch (3.36 mV
+before the clamp was in the fixture). On their extracted layouts, ota1 gave
+65.8 dB of gain at ss_cold and 66.1 dB at ff_hot in the drawn cells' own
+configurations of the same run.
 
 The bitstream mean error of every transistor run at a DC input is shown
 below.
@@ -482,10 +493,10 @@ at 13 amplitudes from -20 dBFS to -1 dBFS with a 4.9 kHz tone, 2^17 cycles
 each and eight noise seeds at each amplitude, and the SNDR is read after
 sinc3 decimation by 16 over 20 Hz to 20 kHz with a 4-term Blackman-Harris
 window, from the signal and noise powers averaged over the seeds. The
-figures below come from the full characterisations of a clean-clone run
-of ``signoff run signoff/iwami_sigma.toml`` on two cores that was stopped
-after them (section 4.6 of the design notes). The figures of the other
-rows come from the earlier complete run of section 7.1 there.
+comparator's offset and hysteresis are read after y2 has been held at
++/-0.3 V for two decisions and moved within the integrating phase. The
+figures below come from the full characterisations of the CI run of the
+README's results table (commit 6411abd, two cores).
 
 .. list-table::
    :header-rows: 1
@@ -497,35 +508,41 @@ rows come from the earlier complete run of section 7.1 there.
      - ff_hot
      - Limit
    * - Peak SNDR, dB
-     - 70.22
-     - 69.97
-     - 69.85
-     - 70.04
+     - 69.89
+     - 69.35
+     - 70.20
+     - 70.02
      - 68 min (74 stretch)
    * - Single seeds at the peak, standard deviation, dB
-     - 0.17
-     - 0.49
+     - 0.53
+     - 0.37
      - 0.31
-     - 0.16
+     - 0.30
      -
    * - Amplitude at the peak, dBFS
      - -5
-     - -5
+     - -6
      - -5
      - -4
      -
    * - Worst third harmonic, dBc (at -1 dBFS)
      - -60.5
-     - -60.1
-     - -60.6
+     - -60.3
+     - -60.7
      - -60.6
      -
    * - Model ones at +3/8 FS and -3/8 FS in test mode
-     - 88, 40
      - 88, 41
-     - 87, 40
      - 88, 39
+     - 88, 41
+     - 88, 41
      - 88 and 40, within 4
+   * - Comparator offset and hysteresis, mV
+     - 0, 0.5
+     - 0.25, 0
+     - 0, 0.5
+     - 0, 0.5
+     -
    * - Sample noise per sample, kT/C and ota1 (estimates), uV rms
      - 182, 179
      - 149, 158
@@ -534,8 +551,9 @@ rows come from the earlier complete run of section 7.1 there.
      -
 
 The extracted netlists are written in one sorted order, so every clone
-simulates the same netlist. The plots below were drawn from the earlier
-complete run, whose peaks were single records.
+simulates the same netlist. The plots below were drawn from an earlier
+complete run with the single-stage comparator preamplifier, whose peaks were
+single records.
 
 The stretch row of 74 dB is not met, and it lies above the 70.5 dB that the
 ideal loop gives with this tone and sample noise. SNDR against amplitude at
@@ -600,8 +618,8 @@ the next rising edge of CLK.
      -
      - 40
      - ns
-     - Limit. 20.56 ns at ss_cold in the CI run (bs_delay, schematic),
-       17.7 ns at ss_cold_passive_low in the crossings run
+     - Limit. 20.83 ns at ss_cold in the CI run (bs_delay, schematic),
+       18.1 ns at ss_cold_passive_low in the crossings run
 
 Every whole-circuit bench ramps the supply over 2 us with CLK running and
 RST_N low and releases RST_N a quarter period into cycle 16, and a DC run
@@ -647,7 +665,7 @@ DONE is high. The ideal loop gives both counts within 2 from any starting
 state. With TEST high from power-up and RST_N released in cycle 16, the test
 ends within 304 cycles. In the CI run the testmode bench, with the whole
 modulator on transistors and the sequencer in the loop, reported a pass at
-every corner, with counts of 87 and 41 or 42.
+every corner, with counts of 87 and 41 (86 and 42 at tt).
 
 7. Largest stable input and overload recovery
 =============================================
@@ -659,7 +677,8 @@ At 0.8 FS the ideal loop swings y1 up to 0.84 FS and y2 up to 0.9 FS.
 
 One DC run at +0.8 FS on transistors is recorded (``signoff sim
 signoff/iwami_sigma.toml modulator --corner ff_hot --at vin_fs=0.8``, on the
-schematic with the output clamps, design notes section 6). Its figures
+schematic with the output clamps and the earlier single-stage comparator
+preamplifier, design notes section 6). Its figures
 against the ideal loop are listed below.
 
 .. list-table::
@@ -732,19 +751,19 @@ VCMI (about 0.6 V, decoupled on chip) for the op-amp inputs and the bottom
 plates. The power bench prints the average and peak current of VREFP and
 VREFN and the reference and bias shares of the power, but those figures are
 not recorded in the CI run's table or the design notes, so none is given
-here. The total power of 184.8 uW at tt includes them.
+here. The total power of 187.5 uW at tt includes them.
 
-Besides the benches' 10 ohm sources, the references have been run from
-100 ohm sources with 100 pF from each of VREFP and VREFN to ground (``make
-reference``, schematic with the extracted first integrator and switches, tt,
-1.8 V and 27 C). Over 256 counted cycles the bitstream mean error was
-0.0078 FS (one count) at +0.5 FS and 0 at -0.5 FS, against 0 at both inputs
-with the 10 ohm sources and a limit of 0.03 FS. The largest deviation of
-VREFP - VREFN from its mean, a droop about 8 ns after CLK falls, was 9.2 mV
-with 100 ohm and 100 pF and 15.3 mV with 10 ohm and no capacitor. A source
-of up to 100 ohm with 100 pF of decoupling on each reference is therefore
-allowed. Higher source impedances, less decoupling and the other corners
-have not been run.
+Besides the benches' 10 ohm sources, the references have been run from 100 ohm
+sources with 100 pF from each of VREFP and VREFN to ground (``make
+reference``, schematic with the extracted first integrator and switches and
+the earlier single-stage comparator preamplifier, tt, 1.8 V and 27 C). Over
+256 counted cycles the bitstream mean error was 0.0078 FS (one count) at +0.5
+FS and 0 at -0.5 FS, against 0 at both inputs with the 10 ohm sources and a
+limit of 0.03 FS. The largest deviation of VREFP - VREFN from its mean, a
+droop about 8 ns after CLK falls, was 9.2 mV with 100 ohm and 100 pF and 15.3
+mV with 10 ohm and no capacitor. A source of up to 100 ohm with 100 pF of
+decoupling on each reference is therefore allowed. Higher source impedances,
+less decoupling and the other corners have not been run.
 
 9. Layout
 =========

@@ -307,7 +307,10 @@ extraction of section 4.1 but no change to these mechanisms gave 2.0555 V,
 0.289 V and 0.0906 V, and the clean-clone run of section 4.3, with KLU and
 20 ps steps in the stress bench, 2.0556 V, 0.2887 V and 0.0906 V. The worst device is again
 a select gate of the first integrator at the second reset pulse (20.02 us,
-cycle 51).
+cycle 51). The clean-clone run of 6411abd (section 4.8), with the
+two-stage comparator preamplifier, gave 2.0564 V, 0.2887 V and 0.0978 V,
+with the same worst device and the same worst node (S4B) at the same
+instant.
 
 3.2 settling on the schematic (settling bench, ss_cold), met there
 -----------------------------------------------------------------
@@ -973,6 +976,10 @@ a faster machine.
      -
      - 302
 
+The comparator bench, added after this budget with its planted fault,
+runs 8 times for 116 comparator cycles, about 15 s a run on the machine of
+section 4.8, so about 4 CPU minutes at this section's rate (an estimate).
+
 On two cores the present total needs at least 142 minutes of wall time,
 against the 100 that a run may take, so the budget does not close on this
 machine by about 90 CPU minutes (about 110 with the benches to come). The
@@ -1117,6 +1124,28 @@ after the stress run in the run order, so neither shortens the run. PWL
 markers every 1 ns in the timed phases, with 10 ns and 40 ns steps
 elsewhere, took 64,949 and 71,586 iterations in the first transient
 against 53,154.
+
+4.8 Two-core clean-clone run of 6411abd
+---------------------------------------
+
+The clean-clone ``taskset -c 0,1 /usr/bin/time -v bash .ci/run`` of commit
+6411abd (the two-stage comparator preamplifier and the comparator bench),
+with an empty HOME and no other simulation on the machine, ended with exit
+status 0 after 51 min 39 s of wall time. It took 5,941 s of user and 70 s of
+system CPU time, 100.2 CPU minutes, with at most 1.14 GB resident. The
+drawn cells' three configurations reached SIGNOFF PASS, and the modulator's
+configuration SIGNOFF OPEN with only the rows of signoff/pending open. Its
+specification rows took 2,754 s and its four planted faults 196 s.
+
+This machine runs a Newton iteration about 2.3 times as fast as the machine
+of section 4.7: the whole-circuit run at tt and +0.5 FS took 180,746
+iterations in 184.4 s (1.02 ms each, with the other core busy), against
+2.34 ms to 3.40 ms there. The run therefore meets the 100 minutes of a CI
+run on this machine, and says nothing of the machine of section 4.7, on
+which the same work would take about two hours (an estimate from the rate
+per iteration, not a run). Full characterisations took
+51.6 s to 54.4 s and the DC ones 24.9 s to 31.8 s of CPU time, against
+79 s to 98 s and 58 s to 87 s there.
 
 5. Corner crossings
 ===================
@@ -1384,9 +1413,9 @@ suppresses it in band.
 -----------------------------------
 
 The table gives the figures that the modulator bench printed at each corner
-in the clean-clone CI run of the present design (first integrator extracted
-with its third layout of section 3.3 and its fingers merged, other blocks
-schematics).
+in the two-core clean-clone CI run of commit 6411abd (section 4.8), with the
+first integrator extracted and the other blocks schematics. The peak SNDR
+is read from the powers averaged over eight noise seeds.
 
 .. list-table::
    :header-rows: 1
@@ -1397,64 +1426,75 @@ schematics).
      - ss_hot
      - ff_hot
    * - First-integrator gain c1
-     - 0.2441
-     - 0.2449
-     - 0.2448
-     - 0.2431
+     - 0.2471
+     - 0.2474
+     - 0.2475
+     - 0.2466
    * - Cubic term c3 (mean of both bits)
-     - 0.00013
-     - 0.00010
-     - 0.00009
-     - 0.00018
+     - 0.00003
+     - 0.00004
+     - -0.00003
+     - -0.00003
    * - Fit residual, FS rms
-     - 0.00017
-     - 0.00016
-     - 0.00015
-     - 0.00021
+     - 0.00002
+     - 0.00008
+     - 0.00002
+     - 0.00009
    * - y1 and y2 clamp levels, FS
      - 1.61, 1.51
      - 1.55, 1.51
      - 1.47, 1.39
      - 1.58, 1.44
    * - y2 settling time constant, ns
-     - 18.8
-     - 58.1
-     - 34.1
-     - 17.7
+     - 16.4
+     - 42.7
+     - 31.1
+     - 18.2
    * - Comparator offset and hysteresis, mV
-     - 0, 2
-     - 0, 2
-     - 0, 2
-     - -1, 0
+     - 0, 0.5
+     - 0.25, 0
+     - 0, 0.5
+     - 0, 0.5
    * - Sample noise, kT/C and ota1, uV rms
      - 182, 179
      - 149, 158
      - 194, 188
      - 228, 208
    * - Peak SNDR of the model, dB (at dBFS)
-     - 70.08 (-5)
-     - 69.52 (-6)
-     - 69.16 (-4)
-     - 69.36 (-6)
+     - 69.89 (-5)
+     - 69.35 (-6)
+     - 70.20 (-5)
+     - 70.02 (-4)
+   * - Single seeds at the peak, standard deviation, dB
+     - 0.53
+     - 0.37
+     - 0.31
+     - 0.30
    * - Worst third harmonic, dBc (at dBFS)
-     - -60.6 (-1)
+     - -60.5 (-1)
+     - -60.3 (-1)
      - -60.7 (-1)
-     - -60.2 (-1)
-     - -60.1 (-1)
+     - -60.6 (-1)
    * - Model test-mode counts
-     - 89, 41
-     - 89, 40
+     - 88, 41
+     - 88, 39
      - 88, 41
      - 88, 41
 
-The model's peak SNDR moves by about half a decibel between runs of the same
-design. Magic wrote the extraction's elements in another order in each
-clean clone, with the same devices and the same capacitance on every net,
-and the fitted charges at tt then differed by up to 2e-5, which moved the
-peak at tt from 70.06 dB in a run made an hour earlier to 69.55 dB; the
-clean-clone run of the table gave 70.08 dB there, and the lowest corner
-moved from ff_hot (69.02 dB) to ss_hot (69.16 dB). The margin of about
-1 dB over the 68 dB row is of the same order.
+The comparator figures come from a bisection in 0.25 mV steps, so 0.25 mV
+and 0.5 mV are one and two steps of the search. With the single-stage
+preamplifier of that time, the same characterisation read 78 mV of
+hysteresis at ss_cold and 46.5 mV at ss_hot, and the model gave 65.18 dB and
+67.76 dB there (section 2.3).
+
+Before the extractions were sorted (section 2.6), the model's peak SNDR
+moved by about half a decibel between runs of the same design. Magic wrote
+the extraction's elements in another order in each clean clone, with the
+same devices and the same capacitance on every net, and the fitted charges
+at tt then differed by up to 2e-5, which moved the single-record peak at tt
+from 70.06 dB in one run to 69.55 dB in a run made an hour later; the
+clean-clone run of that time gave 70.08 dB there, and the lowest corner
+moved from ff_hot (69.02 dB) to ss_hot (69.16 dB).
 
 With the earlier layout of the first integrator (section 3.3, first run), a
 sign-off run made before the CI run gave a peak SNDR of 68.37 dB to 69.79 dB
@@ -1469,7 +1509,7 @@ previous bit, the previous step and powers of y1 were tried in the analysis
 and did not remove it. It is not in the model.
 
 The ideal loop with the same tone and sample noise peaks at 70.56 dB, so the
-circuit errors cost about 1 dB at the peak. No breakdown of that loss by
+circuit errors cost 0.4 dB to 1.2 dB at the peak in the run of the table. No breakdown of that loss by
 error was run for the final layout. The worst third harmonic of every corner, about -60 dBc, lies at
 -1 dBFS, where the ideal loop gives the same. The ideal loop's SNDR at
 -3 dBFS moves by up to 3 dB when the tone is moved between 4.8 kHz and

@@ -415,7 +415,7 @@ def save(plot, path, source):
 
 
 def draw_sndr_sweep(sweeps, minimum):
-    plot, axis = axes("SNDR against input amplitude (model, seeds averaged, range shaded)", "Input amplitude (dBFS)",
+    plot, axis = axes("SNDR against input amplitude (model, eight seeds)", "Input amplitude (dBFS)",
                       "SNDR (dB)")
     for corner, sweep in sweeps.items():
         line, = axis.plot(sweep[:, 0], sweep[:, 1], marker="o", markersize=3, linewidth=1, label=corner)

@@ -47,19 +47,19 @@ give the attempts made on each.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 | 69.159 | dB | ss_hot | 69.159 | 70.077 | met on the schematic |
-| Peak SNDR in the 20 kHz band, stretch goal | at least 74 | 69.159 | dB | ss_hot | 69.159 | 70.077 | missed on the schematic (stretch) |
-| Bitstream mean error at DC inputs of -0.5 and +0.5 FS over 256 cycles, transistors | at most 0.03 | 0.00781 | FS | ss_hot vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
+| Peak SNDR in the 20 kHz band, model with this corner's block parameters | at least 68 | 69.355 | dB | ss_cold | 69.355 | 70.197 | met on the schematic |
+| Peak SNDR in the 20 kHz band, stretch goal | at least 74 | 69.355 | dB | ss_cold | 69.355 | 70.197 | missed on the schematic (stretch) |
+| Bitstream mean error at DC inputs of -0.5 and +0.5 FS over 256 cycles, transistors | at most 0.03 | 0.00781 | FS | ss_cold vin_fs=0.5 | 0 | 0.00781 | met on the schematic |
 | Bitstream mean error at DC inputs of -0.5, 0 and +0.5 FS over 256 cycles, transistors, typical corner | at most 0.03 | 0 | FS | tt vin_fs=-0.5 | 0 | 0 | met on the schematic |
-| Bitstream mean error at +0.5 FS over 256 cycles with device mismatch, transistors | at most 0.03 | 0.00781 | FS | tt vin_fs=0.5 sample 2 | 0 | 0.00781 | met on the schematic |
-| Ones density of the model against the transistors over the same 256-cycle runs | at most 0.02 | 0.00781 |  | tt vin_fs=-0.5 | 0 | 0.00781 | met on the schematic |
+| Bitstream mean error at +0.5 FS over 256 cycles with device mismatch, transistors | at most 0.03 | 0.01562 | FS | tt vin_fs=0.5 sample 2 | 0.00781 | 0.01562 | met on the schematic |
+| Ones density of the model against the transistors over the same 256-cycle runs | at most 0.02 | 0.00391 |  | ss_cold vin_fs=0.5 | 0 | 0.00391 | met on the schematic |
 | Test mode reports pass (counts of 88 and 40 within 4), transistors | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Sampling-switch on-resistance from 0 V to VDD, extracted once drawn | at most 600 | 137.2 | ohm | ss_cold | 137.2 | 137.2 | met |
-| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0556 | V | ff_hot | 2.0556 | 2.0556 | missed on the schematic |
-| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 150.6 | ns | ss_hot | 132.12 | 150.6 | met on the schematic |
-| Total power from VDD, references and bias while converting | at most 500 | 184.79 | uW | tt | 184.79 | 184.79 | met on the schematic |
-| Differential loop phase margin of each op-amp in each clock phase with its real load | at least 60 | 67.734 | deg | ff_hot | 67.734 | 94.036 | met on the schematic |
-| Common-mode loop phase margin of each op-amp with its switched-capacitor feedback | at least 45 | 108.05 | deg | ff_hot | 108.05 | 119.92 | met on the schematic |
+| Largest gate-source, gate-drain or gate-bulk voltage of any device at any instant | at most 2 | 2.0564 | V | ff_hot | 2.0564 | 2.0564 | missed on the schematic |
+| First integrator settling to 0.1% of its step, extracted once drawn | at most 160 | 150.54 | ns | ss_hot | 132.08 | 150.54 | met on the schematic |
+| Total power from VDD, references and bias while converting | at most 500 | 187.48 | uW | tt | 187.48 | 187.48 | met on the schematic |
+| Differential loop phase margin of each op-amp in each clock phase with its real load | at least 60 | 67.734 | deg | ff_hot | 67.734 | 91.65 | met on the schematic |
+| Common-mode loop phase margin of each op-amp with its switched-capacitor feedback | at least 45 | 107.47 | deg | ff_hot | 107.47 | 119.92 | met on the schematic |
 | Clock cycles after the supply ramp until both op-amp output common modes stay within 50 mV of VCM | at most 32 | 5 | cycles | ss_cold | 0 | 5 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model and of the reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack of the routed sequencer at its slow and fast corners with a 5% derate | at least 0 | 0.2126 | ns | tt | 0.2126 | 0.2126 | met |
@@ -67,31 +67,29 @@ give the attempts made on each.
 | Open-loop DC gain of each op-amp at its operating point (R3) | at least 60 | 64.541 | dB | ss_cold | 64.541 | 66.063 | met on the schematic |
 | Smallest Vds - Vdsat of the saturated op-amp devices (R3) | at least 0.05 | 0.099941 | V | ss_cold | 0.099941 | 0.34926 | met on the schematic |
 | Open-loop DC gain of each op-amp with its output clamp, outputs at the peak swing of a 0.8 FS tone (Q12) | at least 60 | 58.171 | dB | ff_hot | 58.171 | 64.155 | missed on the schematic |
-| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.22337 | V | ss_hot | 0.22337 | 0.27523 | met on the schematic |
+| Lowest summing-node and bottom-plate voltage of the first integrator on its largest steps (R1) | at least -0.05 | 0.22333 | V | ss_hot | 0.22333 | 0.27528 | met on the schematic |
 | Largest forward bias of a switched well against any terminal (R2) | at most 0.3 | 0.2887 | V | ff_hot | 0.2887 | 0.2887 | met on the schematic |
-| Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.0906 | V | ff_hot | 0.0906 | 0.0906 | missed on the schematic |
-| Delay from CLK rising to a valid BS into its pin load (R9) | at most 40 | 20.559 | ns | ss_cold | 20.559 | 20.559 | met on the schematic |
+| Largest excursion beyond a rail of a node that drives a gate in a fixed well (R5) | at most 0.03 | 0.0978 | V | ff_hot | 0.0978 | 0.0978 | missed on the schematic |
+| Delay from CLK rising to a valid BS into its pin load (R9) | at most 40 | 20.833 | ns | ss_cold | 20.833 | 20.833 | met on the schematic |
+| Largest shift of the comparator threshold toward its previous decision, y2 held at +/-0.3 V or +/-0.9 V for two decisions, then moved in phase 2 | at most 5 | 0.25 | mV | tt | 0 | 0.25 | met on the schematic |
 | Open-loop DC gain of each op-amp with device mismatch (Q7) | at least 60 | 63.965 | dB | tt sample 2 | 63.965 | 66.692 | met on the schematic |
 | Input offset of each op-amp with device mismatch (Q7) | at most 5 | 4.5557 | mV | tt sample 8 | 0.30148 | 4.5557 | met on the schematic |
-| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 150.6 | ns | ss_hot | 132.12 | 150.6 | met on the schematic |
+| First integrator settling to 0.1% on the first steps after RST_N rises (Q3) | at most 160 | 150.54 | ns | ss_hot | 132.08 | 150.54 | met on the schematic |
 
 The drawn cells' own configurations reached SIGNOFF PASS in the same run:
-bootstrap_switch (with its planted layout fault caught), ota1 (65.8 dB and
-66.1 dB of gain at ss_cold and ff_hot on its extraction) and integrator1
-(settling of 132.19 ns at ss_cold and 149.20 ns at ss_hot on its
-extraction). The three planted faults of the modulator configuration were
-caught. The run took 283 CPU minutes and 1 h 24 min of wall time on four
-threads, above the 200 CPU minutes that CI allows (ci_cpu_time in
-signoff/pending); on two cores it would take about two hours.
+bootstrap_switch (137.2 ohm, with its planted layout fault caught), ota1
+(65.8 dB and 66.1 dB of gain at ss_cold and ff_hot on its extraction) and
+integrator1 (settling of 132.22 ns at ss_cold and 149.25 ns at ss_hot on its
+extraction). The four planted faults of the modulator configuration were
+caught. The run of commit 6411abd took 51 min 39 s of wall time and
+100 CPU minutes on two cores (`taskset -c 0,1`, empty HOME), within the
+100 minutes that a CI run may take (design notes 4.8).
 
-The peak SNDR in the table is the largest of 13 single records with one
-noise seed each. The bench now reads each amplitude's SNDR from the powers
-averaged over eight seeds and prints the spread of single seeds beside the
-peak. In the full characterisations of a partial clean-clone run of a
-later commit on two cores, the averaged peak lay from 69.85 dB (ss_hot)
-to 70.22 dB (tt), with single seeds 0.16 dB to 0.49 dB apart in standard
-deviation (design notes 7.4). That run, and the CPU budget read from it,
-are given in design notes 4.6.
+Each amplitude's SNDR is read from the noise and distortion powers averaged
+over eight noise seeds, and the spread of single seeds is printed beside the
+peak: a standard deviation of 0.30 dB to 0.53 dB at the peak over the four
+corners. The model takes the comparator's offset and hysteresis as read
+after y2 has been held at +/-0.3 V and moved within the integrating phase.
 
 ## 3. Sign-off
 
