@@ -143,6 +143,16 @@ Each failure met during design is listed with its cause and fix.
   than 95 minutes at ff_hot against 22.6 before, and with it the CI run
   passed its 120 minutes. Section 4.7 gives the runs; the stress bench now
   uses the default solver.
+- With the two-stage comparator preamplifier, the threshold bench on KLU
+  took 302,105 Newton iterations for its first 3.2 us at ff_hot (47 a time
+  point, 59 s) against 3,631 (0.85 s) on the default solver, and the other
+  corners stayed near 4,000 on KLU. With an ideal 70 nA source in place of
+  each bleed device, or with the bleeds' gate driven by a buffered copy of
+  IB, KLU took 3,652 and 3,630 (scratch copies of the bench's deck). The
+  cause inside KLU was not traced. The threshold
+  bench now uses the default solver. The integrator bench, with the
+  comparator as its load, took 16,459 iterations on KLU at ff_hot, and the
+  whole-circuit run at ff_hot and -0.5 FS 173,869, as the other corners do.
 
 2.5 Overload, reset and mismatch
 --------------------------------
