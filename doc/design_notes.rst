@@ -1146,6 +1146,9 @@ system CPU time, 100.2 CPU minutes, with at most 1.14 GB resident. The
 drawn cells' three configurations reached SIGNOFF PASS, and the modulator's
 configuration SIGNOFF OPEN with only the rows of signoff/pending open. Its
 specification rows took 2,754 s and its four planted faults 196 s.
+A second two-core clean-clone run, of commit b843eb8, which differs only in
+documents, took 57 min 44 s and 111.8 CPU minutes (6,634 s user, 77 s
+system) and gave the same specification table to the last digit.
 
 This machine runs a Newton iteration about 2.3 times as fast as the machine
 of section 4.7: the whole-circuit run at tt and +0.5 FS took 180,746
@@ -1241,6 +1244,10 @@ became a row.
 
 6. Recorded runs
 ================
+
+The runs of this section and of sections 4.4, 7.3 and 7.4 were made with
+the single-stage comparator preamplifier that section 2.3 replaced, and
+have not been repeated since.
 
 The modulator bench at +0.8 FS, ff_hot, on the schematic with the output
 clamps (``signoff sim signoff/iwami_sigma.toml modulator --corner ff_hot --at
