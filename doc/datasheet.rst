@@ -93,7 +93,10 @@ of the sequencer and has no pin.
    * - RST_N
      - Digital input
      - Active low, clears both integrators, the comparator latch and the
-       test sequencer
+       test sequencer. Hold low, with CLK running, until at least 11 CLK
+       cycles after VDD reaches its operating range. An earlier release
+       leaves the op-amp output common modes unsettled, and the first steps
+       then settle more slowly than section 4 gives.
    * - TEST
      - Digital input
      - High selects the internal test levels (section 6)
@@ -376,8 +379,8 @@ tt where the run lists it. The source column says what was simulated:
      - 500 max
      - power, tt
      - E
-   * - Clock cycles after the supply ramp until both op-amp output common
-       modes stay within 50 mV of VCM
+   * - Clock cycles after a 2 us supply ramp until both op-amp output
+       common modes stay within 50 mV of VCM
      - 0
      -
      - 5
@@ -623,9 +626,10 @@ the next rising edge of CLK.
 
 Every whole-circuit bench ramps the supply over 2 us with CLK running and
 RST_N low and releases RST_N a quarter period into cycle 16, and a DC run
-counts 256 cycles from cycle 18. The op-amp output common modes settle
-within 5 cycles of the end of the ramp (start-up bench), which ends in
-cycle 5.
+counts 256 cycles from cycle 18. After a 2 us supply ramp, which ends in
+cycle 5, the op-amp output common modes settle within 5 cycles of the end of
+the ramp (start-up bench). Those 5 cycles are not the wait before RST_N may
+rise, which section 2 gives.
 
 6. Test mode
 ============
